@@ -1,0 +1,52 @@
+Modulator transient, -5 dBFS 1 kHz input
+.include circuits/integrator_core.spice
+.include circuits/integrator.spice
+.include circuits/modulator.spice
+.param clock_delay = 0
+.include benches/fixture.spice
+
+* record: settling, then 2048 clock periods sampled at the rising edges
+.param nsettle = 32
+.param nrecord = 2048
+.param tfirst = {tclk/4 + 2.5n + nsettle*tclk}
+.param tstop = {tfirst + (nrecord - 0.5)*tclk}
+
+* supply
+vvdd vdd 0 {vdd}
+
+* -5 dBFS at 1 kHz (bin 4 of 2048), 1 kohm source per side
+.param ain = {fs_peak * 10**(-5/20) / 2}
+vinp inp_s 0 sin({vcm_ref} {ain} 1k 0 0 0)
+vinn inn_s 0 sin({vcm_ref} {ain} 1k 0 0 180)
+rinp inp_s inp 1k
+rinn inn_s inn 1k
+
+* power-down low, reset for the first four periods
+vpd pd_s 0 0
+rpd pd_s pd 100
+vrst rst_s 0 pwl(0 {vdd} {4*tclk} {vdd} {4*tclk + 5n} 0)
+rrst rst_s rst 100
+
+xdut vdd 0 inp inn vrefp vrefn vcm ibias clk pd rst bit modulator
+cbit bit 0 10f
+
+.tran {tclk} {tstop} {tfirst} 200n
+.control
+set num_threads=1
+save v(bit) v(vdd) i(vvdd) i(vibsup) i(vvrefp) i(vvrefn) i(vvcm)
+run
+
+* power as vdd times supply, bias and absolute reference currents
+let iref = abs(i(vvrefp)) + abs(i(vvrefn)) + abs(i(vvcm))
+meas tran vsupply avg v(vdd)
+meas tran isupply avg i(vvdd)
+meas tran ibench avg i(vibsup)
+meas tran ireference avg iref
+let power = vsupply * (abs(isupply) + abs(ibench) + ireference) * 1e6
+echo "power_uw = $&power"
+
+* bit decisions at the rising clock edges
+linearize v(bit)
+wrdata bits.txt v(bit)
+.endc
+.end

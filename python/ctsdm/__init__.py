@@ -1,0 +1,20 @@
+"""Measurement code of the continuous-time sigma-delta modulator."""
+
+from .bitstream import (Waveforms, crossings, decisions, mean_absolute_current, mean_current, read_wrdata,
+                        sample_bits)
+from .spectrum import SndrResult, plot_psd, power_spectrum, sndr, window
+
+__all__ = [
+    "SndrResult",
+    "Waveforms",
+    "crossings",
+    "decisions",
+    "mean_absolute_current",
+    "mean_current",
+    "plot_psd",
+    "power_spectrum",
+    "read_wrdata",
+    "sample_bits",
+    "sndr",
+    "window",
+]
