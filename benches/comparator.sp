@@ -1,4 +1,6 @@
 Comparator decision time at 100 uV
+.include circuits/comparator.spice
+.include circuits/retimer.spice
 
 * supplies and references
 vsupply vdd 0 {vdd}
@@ -22,7 +24,7 @@ csrcn srcn inn 2.5p
 
 * device under test, clocked through the re-timer
 xret vdd 0 clk pd rst latp latn gclk bit rsti rstib pdi pdib dsel dselb retimer
-xcmp vdd 0 gclk inp inn latp latn comparator
+xcmp vdd 0 gclk pdi inp inn latp latn comparator
 
 * next-stage loads of the re-timer
 cldsel dsel 0 20f

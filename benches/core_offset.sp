@@ -2,36 +2,39 @@
 
 * supplies and references
 vsupply vdd 0 {vdd}
+vlogic vddl 0 {vdd}
 vref vcmsrc 0 0.6
 rvcm vcmsrc vcm 1k
 vbench vbench 0 {vdd}
 ibench vbench ibias 500n
+vrefpsrc vrefpsrc 0 0.76675
+rrefp vrefpsrc vrefp 50
+vrefnsrc vrefnsrc 0 0.43325
+rrefn vrefnsrc vrefn 50
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 vrst rst 0 {vdd}
 vrstb rstb 0 0
 
-* first integrator in reset, each inverter settles at its own trip point
-xint1 vdd 0 ibias pd pdb vcm rst rstb vcm vcm vgp vgn outp outn pbias nbias integrator1
-xdacp vgp vcm 0 rdac
-xdacn vgn vcm 0 rdac
+* park the DAC at the level power-down forces, through kit inverters
+vbit bitq 0 0
+xdselb bitq 0 0 vddl vddl dselb sky130_fd_sc_hd__inv_1
+xdsel dselb 0 0 vddl vddl dsel sky130_fd_sc_hd__inv_1
+xdac vddl 0 vrefp vrefn dsel dselb dacp dacn vgn vgp dac
 
-* Rdac, 10 x 200 kohm
-.subckt rdac a b vss
-xr1 a n1 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr2 n1 n2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr3 n2 n3 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr4 n3 n4 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr5 n4 n5 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr6 n5 n6 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr7 n6 n7 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr8 n7 n8 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr9 n8 n9 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr10 n9 b vss sky130_fd_pr__res_high_po w=0.35 l=200
-.ends rdac
+* first integrator in reset, each inverter settles at its own trip point
+* R1 is fed from the DAC outputs, so no DC current reaches the virtual grounds and no switch drop adds to the offset.
+xint1 vdd 0 ibias pd pdb vcm rst rstb dacp dacn vgp vgn outp outn pbias nbias integrator1
+
+* next stages, integrator 2 also in reset
+xint2 vdd 0 pd pdb vcm rst rstb outp outn out2p out2n pbias nbias integrator2
+vgclk gclk 0 0
+xsum 0 outp outn out2p out2n dacn dacp sump sumn summer
+xcmp vddl 0 gclk pd sump sumn latp latn comparator
 
 .include circuits/integrator_core.spice
 .include circuits/integrator.spice
+.include circuits/comparator.spice
 
 .control
 set num_threads=1

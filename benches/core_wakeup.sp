@@ -7,6 +7,10 @@ vref vcmsrc 0 0.6
 rvcm vcmsrc vcm 1k
 vbench vbench 0 {vdd}
 ibench vbench ibias 500n
+vrefpsrc vrefpsrc 0 0.76675
+rrefp vrefpsrc vrefp 50
+vrefnsrc vrefnsrc 0 0.43325
+rrefn vrefnsrc vrefn 50
 
 * power-down falls at 5 us, reset held, both through kit inverters
 vpdin pdin 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
@@ -16,49 +20,23 @@ vrstin rstin 0 0
 xrs1 rstin 0 0 vddl vddl rst sky130_fd_sc_hd__inv_1
 xrs2 rst 0 0 vddl vddl rstb sky130_fd_sc_hd__inv_1
 
+* park the DAC at the level power-down forces
+vbit bitq 0 0
+xdselb bitq 0 0 vddl vddl dselb sky130_fd_sc_hd__inv_1
+xdsel dselb 0 0 vddl vddl dsel sky130_fd_sc_hd__inv_1
+
 * both integrators with their next-stage loads
+* The DAC and comparator run from vddl, so i(vsupply) stays the integrators' own current.
 xint1 vdd 0 ibias pd pdb vcm rst rstb vcm vcm vg1p vg1n x1p x1n pbias nbias integrator1
-xdacp vg1p vcm 0 rdac
-xdacn vg1n vcm 0 rdac
+xdac vddl 0 vrefp vrefn dsel dselb dacp dacn vg1n vg1p dac
 xint2 vdd 0 pd pdb vcm rst rstb x1p x1n x2p x2n pbias nbias integrator2
-xs1p x1p s1p vcm 0 sumload
-xs1n x1n s1n vcm 0 sumload
-xs2p x2p s2p vcm 0 sumload
-xs2n x2n s2n vcm 0 sumload
-
-* Rdac, 10 x 200 kohm
-.subckt rdac a b vss
-xr1 a n1 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr2 n1 n2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr3 n2 n3 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr4 n3 n4 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr5 n4 n5 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr6 n5 n6 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr7 n6 n7 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr8 n7 n8 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr9 n8 n9 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr10 n9 b vss sky130_fd_pr__res_high_po w=0.35 l=200
-.ends rdac
-
-* summing branch, Rf 2.13 Mohm with 1.17 pF, to a node behind 1 Mohm and 2.5 pF
-.subckt sumload x s ref vss
-xr1 x n1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xr2 n1 n2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xr3 n2 n3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xr4 n3 n4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xr5 n4 n5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xr6 n5 n6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xr7 n6 n7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xr8 n7 n8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xr9 n8 n9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xr10 n9 s vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xcf x s sky130_fd_pr__cap_mim_m3_1 w=24.07 l=24.07
-xrs s ref vss sky130_fd_pr__res_high_po w=0.35 l=1004
-xcs s ref sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-.ends sumload
+vgclk gclk 0 0
+xsum 0 x1p x1n x2p x2n dacn dacp sump sumn summer
+xcmp vddl 0 gclk pd sump sumn latp latn comparator
 
 .include circuits/integrator_core.spice
 .include circuits/integrator.spice
+.include circuits/comparator.spice
 
 .control
 set num_threads=1

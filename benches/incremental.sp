@@ -1,6 +1,8 @@
 Incremental conversion of +0.2 FS from power-down, controller in d_cosim
 .include circuits/integrator_core.spice
 .include circuits/integrator.spice
+.include circuits/comparator.spice
+.include circuits/retimer.spice
 .include circuits/modulator.spice
 .param clock_delay = 0
 .include benches/fixture.spice
@@ -51,7 +53,8 @@ cclk clk_buffered 0 5f
 cbit bit 0 10f
 crst rst 0 5f
 
-* keep the analog time-step control; the controller is clocked, so breakpoints need no tighter trtol
+* keep the default truncation tolerance, which XSPICE lowers to 1 when an A device is present
+* and which then more than doubled the run time
 .option xtrtol=7
 .tran 10n 566u 0 200n
 .control

@@ -1,6 +1,8 @@
 Modulator power-down current, clock running
 .include circuits/integrator_core.spice
 .include circuits/integrator.spice
+.include circuits/comparator.spice
+.include circuits/retimer.spice
 .include circuits/modulator.spice
 .param clock_delay = 0
 .include benches/fixture.spice

@@ -1,4 +1,6 @@
 Re-timer power-down behaviour
+.include circuits/comparator.spice
+.include circuits/retimer.spice
 
 * supplies and references
 vlogic vdd 0 {vdd}
@@ -24,7 +26,7 @@ rinn srcn inn 10k
 
 * re-timer on its own supply, with the blocks it drives
 xret vdd 0 clk pd rst latp latn gclk bit rsti rstib pdi pdib dsel dselb retimer
-xcmp vdda 0 gclk inp inn latp latn comparator
+xcmp vdda 0 gclk pdi inp inn latp latn comparator
 xdac vdda 0 refp refn dsel dselb dacp dacn cm cm dac
 
 * next-stage loads

@@ -2,8 +2,13 @@
 
 * supplies and references
 vsupply vdd 0 {vdd}
+vlogic vddl 0 {vdd}
 vref vcmsrc 0 0.6
 rvcm vcmsrc vcm 1k
+vrefpsrc vrefpsrc 0 0.76675
+rrefp vrefpsrc vrefp 50
+vrefnsrc vrefnsrc 0 0.43325
+rrefn vrefnsrc vrefn 50
 vbench vbench 0 {vdd}
 ibench vbench ibias 500n
 vpd pd 0 0
@@ -11,15 +16,32 @@ vpdb pdb 0 {vdd}
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 
+* park the DAC at the level power-down forces, through kit inverters
+vbit bitq 0 0
+xdselb bitq 0 0 vddl vddl dselb sky130_fd_sc_hd__inv_1
+xdsel dselb 0 0 vddl vddl dsel sky130_fd_sc_hd__inv_1
+xdac vddl 0 vrefp vrefn dsel dselb dacp dacn vg1n vg1p dac
+
+* input at the parked DAC level, trimmed at DC by a bench servo on x2
+* The shared sum node closes a DC loop of positive gain (o2 to o1 through OTA1's output resistance, back through R2),
+* which the quantizer holds in the modulator. Without the servo the operating point latches both integrators to the rails.
+* The servo integrates o2p - o2n into 1 F, so it is far below the 1 Hz and 10 Hz sweep starts.
+vinp0 inp0 0 0.43325
+vinn0 inn0 0 0.76675
+einp inps inp0 servo 0 0.5
+einn inns inn0 servo 0 -0.5
+rinp inps inp 1k
+rinn inns inn 1k
+gservo 0 servo o2p o2n 1u
+cservo servo 0 1
+
 * first integrator, broken at the OTA outputs
 xcore1 vdd 0 ibias pd pdb vcm vg1p vg1n oc1p oc1n o1p o1n pbias nbias integrator_core
 vpr1p oc1p o1p dc 0 ac 0
 vpr1n oc1n o1n dc 0 ac 0
 ipr1p 0 o1p dc 0 ac 0
 ipr1n 0 o1n dc 0 ac 0
-xrc1 0 vdd rst rstb vcm vcm vg1p vg1n o1p o1n integrator_rc lseg=200 cw=30 cl=29.5
-xdacp vg1p vcm 0 rdac
-xdacn vg1n vcm 0 rdac
+xrc1 0 vdd rst rstb inp inn vg1p vg1n o1p o1n integrator_rc lseg=200 cw=30 cl=29.5
 
 * second integrator, broken at the OTA outputs
 xota2 vdd 0 vg2p vg2n oc2p oc2n pbias nbias cmctl2 ota
@@ -30,83 +52,39 @@ ipr2p 0 o2p dc 0 ac 0
 ipr2n 0 o2n dc 0 ac 0
 xrc2 0 vdd rst rstb o1p o1n vg2p vg2n o2p o2n integrator_rc lseg=401 cw=16.2 cl=16.2
 
-* summing branches
-xs1p o1p s1p vcm 0 sumload
-xs1n o1n s1n vcm 0 sumload
-xs2p o2p s2p vcm 0 sumload
-xs2n o2n s2n vcm 0 sumload
+* summer and idle comparator, direct path crossed as at the top level
+vgclk gclk 0 0
+xsum 0 o1p o1n o2p o2n dacn dacp sump sumn summer
+xcmp vddl 0 gclk pd sump sumn latp latn comparator
 
-* loaded OTA copies for the DC gain, next stage's virtual ground at vcm
+* loaded OTA copies for the DC gain
+* The next integrator's virtual ground is the bench vcm, because a real integrator 2 has no virtual ground at 1 Hz.
+* The summer ports the copy does not drive sit at vcm, the signal's zero.
 vtp tgp 0 dc 0.6 ac 0.5
 vtn tgn 0 dc 0.6 ac -0.5
 rtp tgp g3p 1k
 rtn tgn g3n 1k
 xota3 vdd 0 g3p g3n a3p a3n pbias nbias cmctl3 ota
 xcmfb3 vdd 0 a3p a3n vcm pbias pd cmctl3 cmfb
-xr3p a3p vcm 0 rnext
-xr3n a3n vcm 0 rnext
-xs3p a3p s3p vcm 0 sumload
-xs3n a3n s3n vcm 0 sumload
+xr3 0 vdd rst rstb a3p a3n vcm vcm vcm vcm integrator_rc lseg=401 cw=16.2 cl=16.2
+xsum3 0 a3p a3n vcm vcm vcm vcm s3p s3n summer
+xcmp3 vddl 0 gclk pd s3p s3n lat3p lat3n comparator
 rtp4 tgp g4p 1k
 rtn4 tgn g4n 1k
 xota4 vdd 0 g4p g4n a4p a4n pbias nbias cmctl4 ota
 xcmfb4 vdd 0 a4p a4n vcm pbias pd cmctl4 cmfb
-xs4p a4p s4p vcm 0 sumload
-xs4n a4n s4n vcm 0 sumload
-
-* Rdac, 10 x 200 kohm
-.subckt rdac a b vss
-xr1 a n1 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr2 n1 n2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr3 n2 n3 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr4 n3 n4 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr5 n4 n5 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr6 n5 n6 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr7 n6 n7 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr8 n7 n8 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr9 n8 n9 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xr10 n9 b vss sky130_fd_pr__res_high_po w=0.35 l=200
-.ends rdac
-
-* R2 of the next integrator, 10 x 400 kohm
-.subckt rnext a b vss
-xr1 a n1 vss sky130_fd_pr__res_high_po w=0.35 l=401
-xr2 n1 n2 vss sky130_fd_pr__res_high_po w=0.35 l=401
-xr3 n2 n3 vss sky130_fd_pr__res_high_po w=0.35 l=401
-xr4 n3 n4 vss sky130_fd_pr__res_high_po w=0.35 l=401
-xr5 n4 n5 vss sky130_fd_pr__res_high_po w=0.35 l=401
-xr6 n5 n6 vss sky130_fd_pr__res_high_po w=0.35 l=401
-xr7 n6 n7 vss sky130_fd_pr__res_high_po w=0.35 l=401
-xr8 n7 n8 vss sky130_fd_pr__res_high_po w=0.35 l=401
-xr9 n8 n9 vss sky130_fd_pr__res_high_po w=0.35 l=401
-xr10 n9 b vss sky130_fd_pr__res_high_po w=0.35 l=401
-.ends rnext
-
-* summing branch, Rf 2.13 Mohm with 1.17 pF, to a node behind 1 Mohm and 2.5 pF
-.subckt sumload x s ref vss
-xr1 x n1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xr2 n1 n2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xr3 n2 n3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xr4 n3 n4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xr5 n4 n5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xr6 n5 n6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xr7 n6 n7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xr8 n7 n8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xr9 n8 n9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xr10 n9 s vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.92
-xcf x s sky130_fd_pr__cap_mim_m3_1 w=24.07 l=24.07
-xrs s ref vss sky130_fd_pr__res_high_po w=0.35 l=1004
-xcs s ref sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-.ends sumload
+xsum4 0 vcm vcm a4p a4n vcm vcm s4p s4n summer
+xcmp4 vddl 0 gclk pd s4p s4n lat4p lat4n comparator
 
 .include circuits/integrator_core.spice
 .include circuits/integrator.spice
+.include circuits/comparator.spice
 
 .control
 set num_threads=1
 save all
 op
-print v(o1p) v(o1n) v(o2p) v(o2n) v(vg1p) v(vg2p) v(a3p) v(a4p) v(xcore1.xota.vtop) v(xcore1.xota.vbot) v(pbias) v(nbias) v(cmctl2)
+print v(o1p) v(o1n) v(o2p) v(o2n) v(vg1p) v(vg1n) v(vg2p) v(sump) v(sumn) v(dacp) v(dacn) v(servo) v(a3p) v(a3n) v(a4p) v(a4n) v(xcore1.xota.vtop) v(xcore1.xota.vbot) v(pbias) v(nbias) v(cmctl2)
 print -i(vsupply)
 
 * loaded DC gain

@@ -1,4 +1,6 @@
 Summer direct-path step and DAC timing
+.include circuits/comparator.spice
+.include circuits/retimer.spice
 
 * supplies and references
 vsupply vdd 0 {vdd}
@@ -28,7 +30,7 @@ rvgn cm vgn 10k
 xret vdd 0 clk pd rst latp latn gclk bit rsti rstib pdi pdib dsel dselb retimer
 xdac vdd 0 refp refn dsel dselb dacp dacn vgn vgp dac
 xsum 0 x1p x1n x2p x2n dacn dacp sump sumn summer
-xcmp vdd 0 gclk sump sumn latp latn comparator
+xcmp vdd 0 gclk pdi sump sumn latp latn comparator
 
 * next-stage loads of the re-timer
 clbit bit 0 20f

@@ -1,6 +1,8 @@
 Modulator transient, -5 dBFS 1 kHz input
 .include circuits/integrator_core.spice
 .include circuits/integrator.spice
+.include circuits/comparator.spice
+.include circuits/retimer.spice
 .include circuits/modulator.spice
 .param clock_delay = 0
 .include benches/fixture.spice
@@ -33,7 +35,7 @@ cbit bit 0 10f
 .tran {tclk} {tstop} {tfirst} 200n
 .control
 set num_threads=1
-save v(bit) v(vdd) i(vvdd) i(vibsup) i(vvrefp) i(vvrefn) i(vvcm)
+save v(bit) v(xdut.x1.rsti) v(vdd) i(vvdd) i(vibsup) i(vvrefp) i(vvrefn) i(vvcm)
 run
 
 * power as vdd times supply, bias and absolute reference currents
@@ -44,6 +46,10 @@ meas tran ibench avg i(vibsup)
 meas tran ireference avg iref
 let power = vsupply * (abs(isupply) + abs(ibench) + ireference) * 1e6
 echo "power_uw = $&power"
+
+* internal reset must stay low through the record
+meas tran reset_peak max v(xdut.x1.rsti)
+echo "reset_peak_v = $&reset_peak"
 
 * bit decisions at the rising clock edges
 linearize v(bit)

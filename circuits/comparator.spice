@@ -1,5 +1,5 @@
 * StrongARM comparator
-.subckt comparator vdd vss gclk inp inn latp latn
+.subckt comparator vdd vss gclk pd inp inn latp latn
 
 * clock buffer
 xclkinv gclk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_1
@@ -24,7 +24,8 @@ xrstop outp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xrston outn clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SR latch holds the decision through the low phase
-xsrp outn latn vss vss vdd vdd latp sky130_fd_sc_hd__nor2_1
+* pd clears it, because with the StrongARM reset and no clock it would otherwise rest at its metastable point.
+xsrp outn latn pd vss vss vdd vdd latp sky130_fd_sc_hd__nor3_1
 xsrn outp latp vss vss vdd vdd latn sky130_fd_sc_hd__nor2_1
 
 * wire loads (estimates)

@@ -21,5 +21,5 @@ xdac vdda vss vrefp vrefn dsel dselb dacp dacn vg1n vg1p dac
 xsum vss x1p x1n x2p x2n dacn dacp sump sumn summer
 
 * quantizer
-xcmp vdda vss gclk sump sumn latp latn comparator
+xcmp vdda vss gclk pdi sump sumn latp latn comparator
 .ends modulator_rails

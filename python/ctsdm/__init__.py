@@ -2,6 +2,7 @@
 
 from .bitstream import (Waveforms, crossings, decisions, mean_absolute_current, mean_current, read_wrdata,
                         sample_bits)
+from .settling import settling_time, window_means
 from .spectrum import SndrResult, plot_psd, power_spectrum, sndr, window
 
 __all__ = [
@@ -15,6 +16,8 @@ __all__ = [
     "power_spectrum",
     "read_wrdata",
     "sample_bits",
+    "settling_time",
     "sndr",
     "window",
+    "window_means",
 ]

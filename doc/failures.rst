@@ -1,0 +1,92 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was built, with its symptom, cause, fix and the
+run that showed it. Runs named ``dev`` were made with a working configuration that lists the
+block's own benches (``signoff sim``); the decks of those benches are in ``benches/``.
+
+PMOS threshold too high for the headroom rule
+---------------------------------------------
+:Symptom: Vsg of the inverter PMOS was 1.11 V at 0.5 uA (12/5.4 um, body at vdd), which
+   capped vcm at 0.41 V at ss_cold.
+:Cause: pfet_01v8 threshold rises with channel length, and the body sat at vdd above the
+   source.
+:Fix: a wide, short device (90/0.72 um) with its body tied to the OTA's own top node; Vsg is
+   now 0.888 V at ss_cold.
+:Run: operating-point characterisation of the inverter at 0.5 uA at tt, ss_cold and ff_hot.
+
+Loaded OTA gain short of 30 dB at ff_hot
+----------------------------------------
+:Symptom: the stability bench gave 29.06 dB of loaded DC gain for OTA1 at ff_hot.
+:Cause: at 0.5 uA per inverter the transconductance is about 21 uS (gm/Id about 24 /V for
+   the NMOS and 19 /V for the PMOS, where 30 uS had been assumed), and the load is about
+   0.65 uS per side at ff_hot, so even an ideal output resistance would not reach 30 dB.
+:Fix: tried a cross-coupled lvt pair for negative conductance. At ss_cold it gave a second
+   DC solution with both outputs latched near the supply, so it was removed. The figure
+   stands at 29.3 dB at ff_hot and the item is open.
+:Run: ``stability`` at ff_hot.
+
+CM error of the integrators
+---------------------------
+:Symptom: output common mode 22.6 mV away from vcm at ff_hot.
+:Cause: the CMFB steered only 0.15 uA, a DC loop gain of about 8 dB, and narrow-width effects
+   skewed the mirror ratios (the CMFB tail gave 0.196 uA for 0.15 uA).
+:Fix: mirrors built from unit devices, steered share raised to about 0.47 uA with the fixed
+   bottom share lowered to match. The CM error is now within -8 to +4.6 mV at every corner.
+:Run: ``stability`` and ``core_wakeup`` at tt, ss_cold and ff_hot.
+
+CMFB tail starved at ss_cold
+----------------------------
+:Symptom: 47 mV across the CMFB tail device at ss_cold.
+:Cause: the 4/2 um sense pair needed a Vsg of 0.97 V.
+:Fix: a 12/1 um sense pair.
+:Run: operating point of integrator 1 at ss_cold.
+
+OTA1 offset sigma above its target
+----------------------------------
+:Symptom: 1.14 mV sigma over 10 mismatch samples, where the kit's threshold mismatch
+   coefficients predict 0.70 mV for the drawn gate areas.
+:Cause: not found yet.
+:Fix: none yet. The incremental bench prints each sample's OTA1 offset beside its error.
+:Run: ``core_offset`` at tt with 10 samples.
+
+Direct-path step short of 0.95
+------------------------------
+:Symptom: ``step_ratio`` 0.939 at tt.
+:Cause: the kit's poly resistors carry their own capacitance to substrate, about 0.24 pF at
+   the sum node, so the capacitor ratio no longer matched the conductance ratio.
+:Fix: R0's shunt capacitor raised from 0.154 pF to 0.170 pF. The ratio is now 1.000 to 1.011
+   at every corner.
+:Run: ``summer`` at tt, ss_cold and ff_hot.
+
+DAC switch resistance too high at ss_cold
+-----------------------------------------
+:Symptom: 18 kohm on the vrefp path at ss_cold (0.9 % of Rdac) with standard-threshold gates.
+:Cause: at 0.77 V, 1.62 V supply, ss and 0 C, both devices of the gate are near threshold.
+:Fix: lvt transmission gates (nfet 6/0.5, pfet 6/0.35). The worst case is now 1.36 kohm.
+:Run: switch resistance characterisation of the DAC at tt, ss_cold and ff_hot.
+
+Sum sampled inside the strobe kick
+----------------------------------
+:Symptom: the first summer bench gave ``step_ratio`` 0.82 at ff_hot.
+:Cause: the bench read the sum at the clock crossing, inside the comparator's kickback.
+:Fix: the bench samples 3 ns before each clock crossing, where the comparator decides.
+:Run: ``summer`` at ff_hot.
+
+Controller outputs unknown before the first clock
+-------------------------------------------------
+:Symptom: in an Icarus run with pd already high at time zero, rst, valid and result stayed
+   unknown until the first clock edge.
+:Cause: an asynchronous clear that is active at time zero raises no edge.
+:Fix: rst, valid and result are also gated by the clear.
+:Run: Icarus test of the controller from power-down.
+
+xhigh_po summer dominates the transistor run time
+-------------------------------------------------
+:Symptom: a 52-period run of the whole circuit took 28.6 s, 0.55 s a period, so a 4096-period
+   record would exceed the 20-minute budget of the tran bench.
+:Cause: the kit's res_xhigh_po model is a nonlinear behavioural resistor, and the summer has
+   60 segments of it. The same run with those segments in res_high_po took 9.1 s.
+:Fix: res_xhigh_po is kept for area, since only the summer's ratios count. The tran record is
+   2048 periods with a Hann window, and the run's maximum step is 200 ns.
+:Run: ``tran`` at tt with a short record.
