@@ -18,5 +18,8 @@ iibias ibsup ibias 500n
 ribias ibsup ibias 1g
 
 * clock, 50% duty at mid-swing, 5 ns edges, 100 ohm source, first rise at clock_delay + T/4
-vclk clk_s 0 pulse(0 {vdd} {clock_delay + tclk/4} 5n 5n {tclk/2 - 5n} {tclk})
+* Each edge is a 5 ns ramp written as five straight pieces. Their corners keep ngspice's step
+* short through the edge; single steps of about 1 ns across it flipped latches.
+vclk clk_s 0 pwl(0 0 {tclk/4 + 0n} {vdd*0} {tclk/4 + 1n} {vdd*0.2} {tclk/4 + 2n} {vdd*0.4} {tclk/4 + 3n} {vdd*0.6} {tclk/4 + 4n} {vdd*0.8} {tclk/4 + 5n} {vdd*1}
++ {3*tclk/4 + 0n} {vdd*1} {3*tclk/4 + 1n} {vdd*0.8} {3*tclk/4 + 2n} {vdd*0.6} {3*tclk/4 + 3n} {vdd*0.4} {3*tclk/4 + 4n} {vdd*0.2} {3*tclk/4 + 5n} {vdd*0} {tclk} 0) r=0 td={clock_delay}
 rclk clk_s clk 100

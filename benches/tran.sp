@@ -8,7 +8,7 @@ Modulator transient, -5 dBFS 1 kHz input
 .include benches/fixture.spice
 
 * record: settling, then 2048 clock periods sampled at the rising edges
-.param nsettle = 32
+.param nsettle = 16
 .param nrecord = 2048
 .param tfirst = {tclk/4 + 2.5n + nsettle*tclk}
 .param tstop = {tfirst + (nrecord - 0.5)*tclk}

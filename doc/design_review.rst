@@ -95,6 +95,7 @@ pending list.
      - The wake-up figure was taken against each run's own final values, so a wrong final
        state, or a clamp stuck from the start, would pass.
      - Wake-up row can pass on a broken circuit
-     - Output CM measured against vcm, OTA1 current against a run at the same corner that was
-       never powered down; the bench fails when either is outside its band at the end.
+     - Output CM, averaged over each clock period, measured against vcm, and OTA1 current
+       against a run at the same corner that was never powered down; the bench fails when
+       either is outside its band in its last period.
      - ``wakeup``.

@@ -81,6 +81,50 @@ Controller outputs unknown before the first clock
 :Fix: rst, valid and result are also gated by the clear.
 :Run: Icarus test of the controller from power-down.
 
+Latches flipped in the transistor run
+-------------------------------------
+:Symptom: the first whole-circuit run at tt gave an SNDR of 18.7 dB with a flat, unshaped
+   spectrum, and the first incremental conversions read 0.14 FS for a 0.2 FS input while the
+   DAC averaged the right value. The internal reset rose for single periods with the rst pin
+   low, and the bit changed on rising clock edges.
+:Cause: ngspice took single steps of about 1 ns across the start of each clock edge, and in
+   such a step it converged to a solution in which the flip-flops of the re-timer and the
+   comparator's SR latch had changed state, some nodes above the supply, with no clock yet at
+   the cells. A deck with a 2 ns maximum step, or with reltol = 1e-4, showed no flip, at two
+   to four times the run time. The kit's plain cell netlists (no junction areas, no wiring)
+   flipped most often.
+:Fix: the kit cells are simulated from their extracted layouts, the charge tolerance is
+   1e-15 C, and the bench clock's 5 ns ramp is written as five straight pieces, whose corners
+   keep the step short through each edge. A 150-period run then showed no bit change on a
+   rising edge, against five before. The tran bench prints the peak of the internal reset
+   over its record (``reset_peak_v``) so that a recurrence shows.
+:Run: ``tran`` at tt with the re-timer nodes saved, 36 to 1000 periods, one run for each
+   simulator setting tried.
+
+Comparator latch metastable in power-down
+-----------------------------------------
+:Symptom: ``powerdown`` gave 66 uA at ff_hot, 49 uA of it analog.
+:Cause: with the clock gated, the StrongARM rests in reset with both outputs low, which is the
+   hold state of its NOR latch. The latch started from the operating point at its metastable
+   point, about 0.85 V, and nothing moved it, so both latch gates and the re-timer's input
+   stage drew crowbar current.
+:Fix: the latch's set gate is a NOR3 with pd as its third input, so power-down clears it.
+   ``powerdown`` now gives 5.1 nA at ff_hot.
+:Run: ``powerdown`` at ff_hot.
+
+Integrator output CM pulled by the differential swing
+-----------------------------------------------------
+:Symptom: with the modulator running after wake-up, the CM of integrator 2 settled 25 mV
+   below vcm, so the wake-up figure never came within its 10 mV band.
+:Cause: the CMFB sensed both outputs with one weak-inversion pair sharing a tail with the vcm
+   pair. The sum of two exponentials rises with the differential swing, so the loop moved the
+   CM to balance it.
+:Fix: one PMOS pair for each output against vcm, each with its own tail, so the two pairs move
+   in opposite directions and cancel. The tails are one 0.125 uA unit each, and the control
+   diode two units, so the steered current is unchanged. A first cut with half-width tails
+   left the static CM 20 to 31 mV low, since narrow devices do not mirror in proportion.
+:Run: ``wakeup`` and ``core_wakeup`` at tt, ss_cold and ff_hot.
+
 xhigh_po summer dominates the transistor run time
 -------------------------------------------------
 :Symptom: a 52-period run of the whole circuit took 28.6 s, 0.55 s a period, so a 4096-period
