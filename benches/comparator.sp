@@ -59,5 +59,6 @@ let decision_pos = vpos gt half
 let decision_neg = vneg gt half
 print delay_pos delay_neg
 print delay_ns decision_pos decision_neg
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

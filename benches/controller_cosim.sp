@@ -174,5 +174,6 @@ let timing_ok = timing_ok & abs(gap_periods - 2) lt 0.05 & abs(window_periods_2 
 let controller_ok = timing_ok & result_code eq expected_code & result_code_2 eq expected_code_2
 print drop_edge window_periods gap_periods window_periods_2
 print result_code expected_code result_code_2 expected_code_2 controller_ok
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -41,5 +41,6 @@ set num_threads=1
 op
 let ota1_offset_mv = 1000 * (v(vgp) - v(vgn))
 echo "ota1_offset_mv = $&ota1_offset_mv"
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

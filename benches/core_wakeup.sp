@@ -69,5 +69,6 @@ let cm1_final_mv = 1000 * (cm1_end - 0.6)
 let cm2_final_mv = 1000 * (cm2_end - 0.6)
 echo "cm1_final_mv = $&cm1_final_mv"
 echo "cm2_final_mv = $&cm2_final_mv"
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -54,8 +54,9 @@ cbit bit 0 10f
 crst rst 0 5f
 
 * keep the default truncation tolerance, which XSPICE lowers to 1 when an A device is present
-* and which then more than doubled the run time
-.option xtrtol=7
+* and which then more than doubled the run time, and tighten reltol instead: with the default,
+* the re-timer flip-flop changed state at the comparator's decision in some periods at ss_cold
+.option xtrtol=7 reltol=2e-4
 .tran 10n 566u 0 200n
 .control
 set num_threads=1
@@ -69,5 +70,6 @@ let ota1_offset_mv = 1000 * offset
 echo "ota1_offset_mv = $&ota1_offset_mv"
 
 wrdata result.txt v(valid) v(r17) v(r16) v(r15) v(r14) v(r13) v(r12) v(r11) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(rst)
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -38,5 +38,6 @@ let total_na = analog_na + logic_na
 echo "ipd_analog_na = $&analog_na"
 echo "ipd_logic_na = $&logic_na"
 echo "ipd_na = $&total_na"
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

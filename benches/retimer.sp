@@ -75,5 +75,6 @@ let ok_release = (lag_first gt 0) and (lag_first lt 5e-9) and (lag_second gt 0) 
 let pd_force_ok = ok_force and ok_hold and ok_release
 let ipd_logic_na = -ipd*1e9
 print pd_force_ok ipd_logic_na
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

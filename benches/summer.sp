@@ -64,5 +64,6 @@ meas tran sum_sample find sum at=$&tsample
 meas tran sum_final find sum at=$&tfinal
 let step_ratio = (sum_sample - sum_before)/(sum_final - sum_before)
 print dac_delay_ns step_ratio
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -54,5 +54,6 @@ echo "reset_peak_v = $&reset_peak"
 * bit decisions at the rising clock edges
 linearize v(bit)
 wrdata bits.txt v(bit)
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -51,5 +51,6 @@ let reference = 0 * iota + $reference_current
 let cm1 = (v(xdut.x1.x1p) + v(xdut.x1.x1n)) / 2 - v(vcm)
 let cm2 = (v(xdut.x1.x2p) + v(xdut.x1.x2n)) / 2 - v(vcm)
 wrdata wake.txt iota reference cm1 cm2
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -25,8 +25,9 @@ xrston outn clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 
 * SR latch holds the decision through the low phase
 * pd clears it, because with the StrongARM reset and no clock it would otherwise rest at its metastable point.
+* Both gates are NOR3 so that the two StrongARM outputs see the same load.
 xsrp outn latn pd vss vss vdd vdd latp sky130_fd_sc_hd__nor3_1
-xsrn outp latp vss vss vdd vdd latn sky130_fd_sc_hd__nor2_1
+xsrn outp latp vss vss vss vdd vdd latn sky130_fd_sc_hd__nor3_1
 
 * wire loads (estimates)
 cwclkb clkb vss 3f

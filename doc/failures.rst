@@ -97,9 +97,12 @@ Latches flipped in the transistor run
    1e-15 C, and the bench clock's 5 ns ramp is written as five straight pieces, whose corners
    keep the step short through each edge. A 150-period run then showed no bit change on a
    rising edge, against five before. The tran bench prints the peak of the internal reset
-   over its record (``reset_peak_v``) so that a recurrence shows.
-:Run: ``tran`` at tt with the re-timer nodes saved, 36 to 1000 periods, one run for each
-   simulator setting tried.
+   over its record (``reset_peak_v``) so that a recurrence shows. The incremental bench, where
+   d_cosim runs beside the circuit, still showed six such changes at ss_cold (an error of
+   2.0 % FS), and eight with Gear integration. It now runs with reltol = 2e-4, which gave none
+   and an error of 0.14 % FS, at about twice the run time.
+:Run: ``tran`` at tt and ss_cold with the re-timer nodes saved, 36 to 1000 periods, and
+   ``incremental`` at ss_cold, one run for each simulator setting tried.
 
 Comparator latch metastable in power-down
 -----------------------------------------

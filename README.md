@@ -8,7 +8,7 @@ integrators), and has a power-down pin with a defined wake-up.
 
 Both integrators are active-RC stages on a fully differential inverter OTA: nfet_01v8_lvt and
 pfet_01v8 inverters in weak inversion between a top PMOS mirror and a bottom NMOS mirror, each
-with a continuous-time CMFB that senses the outputs on gates. The loop is CIFF: a passive
+with a continuous-time CMFB that senses the outputs on gates. The loop is CIFF. A passive
 resistor network with MIM shunt capacitors sums both integrators and a direct DAC path at the
 input of a StrongARM comparator. The comparator is strobed on the rising clock edge and its
 decision is re-timed on the falling edge, so the resistive NRZ DAC switches half a period
@@ -32,34 +32,37 @@ after sampling, and the direct path compensates that excess loop delay.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by the project's
-benches through the sign-off command at the corner named. Devices are silent in a transient,
-so the transistor SNDR holds quantization and distortion, not circuit noise.
+Every figure below comes from the schematic, since no block is drawn yet, simulated by the
+project's benches through the sign-off command in the run named in the last column
+(`signoff run signoff/modulator.toml`, bench and corner). Devices are silent in a transient,
+so the transistor SNDR holds quantization and distortion, not circuit noise. The model rows
+are not built yet.
 
 RESULTS_TABLE
 
 Corners: tt is typical at 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high
 resistors and capacitors, ff_hot is ff at 1.98 V and 70 C with low resistors and capacitors.
 The rows of the specification that are not met or not built yet are listed, with their
-reasons, in `signoff/pending`.
+reasons, in `signoff/pending`, which continuous integration prints.
+
+![Spectrum of the transistor-level bitstream at tt](doc/psd_tt.png)
 
 ## Quick start
 
-On a fresh machine with the tools below, from the repository root:
+On a machine with the tools below, from the repository root:
 
 ```
 make tran    # main job: the tt transistor run, prints SNDR and power, writes build/psd_tt.png
 make test    # the tests: pytest, then signoff run on every configuration in signoff/
 ```
 
-`make test` is what continuous integration runs (`.ci/run`). The main job takes about
-25 minutes of one core; the whole test about 30 minutes on 8 cores.
+`make test` is what continuous integration runs (`.ci/run`).
 
 ## Requirements
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off command, which runs every bench at every corner and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list. |
+| `signoff` | the project's sign-off command, which runs every bench at every corner and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. |
 | ngspice 45 with XSPICE d_cosim | every simulation; the controller runs inside it through Icarus |
 | Icarus Verilog (iverilog) | builds the incremental controller for d_cosim |
 | SKY130 PDK (sky130A) under `$PDK_ROOT` | device models and standard cells |
@@ -71,7 +74,7 @@ make test    # the tests: pytest, then signoff run on every configuration in sig
 |---|---|---|---|
 | vdd, vss | supply | | 1.62 to 1.98 V, one supply for analog and macro logic |
 | inp, inn | input | analog | differential input, full scale 0.667 Vpp (0.3335 V differential peak), common mode at vcm |
-| vrefp, vrefn | input | analog | DAC references, vcm + 0.16675 V and vcm - 0.16675 V, from the system |
+| vrefp, vrefn | input | analog | DAC references, vcm + 0.16675 V and vcm - 0.16675 V |
 | vcm | input | analog | 0.60 V reference for the input, the DAC and both CMFB loops (see below) |
 | ibias | input | analog | 500 nA bias current, sunk into an NMOS diode |
 | clk | input | digital | 512 kHz, 48 to 52 % duty, rail to rail |
@@ -80,8 +83,8 @@ make test    # the tests: pytest, then signoff run on every configuration in sig
 | bit | output | digital | modulator output, re-timed on the falling clock edge, one value per period |
 
 vcm is 0.60 V. The OTA needs Vgs,n + 0.1 V <= vcm <= vdd - 0.1 V - Vsg,p at 0.5 uA per
-inverter. At ss_cold the operating point of the inverter gives Vgs,n = 0.466 V and
-Vsg,p = 0.888 V, so vcm must lie between 0.566 V and 0.632 V; at ff_hot the window is
+inverter. At ss_cold the inverter's operating point gives Vgs,n = 0.466 V and
+Vsg,p = 0.888 V, so vcm must lie between 0.566 V and 0.632 V. At ff_hot the window is
 0.491 V to 1.169 V. 0.60 V sits in the middle of the narrower ss_cold window. Full scale (FS)
 in every figure is the 0.3335 V differential peak, so 1 % FS is 3.335 mV.
 
@@ -89,20 +92,19 @@ in every figure is the 0.3335 V differential peak, so 1 % FS is 3.335 mV.
 
 Hold pd low, run the clock and release rst. The bit stream then carries the input in its
 average: bit 1 selects the DAC level +FS and bit 0 the level -FS. The loop filter is mapped
-from the NTF (1 - z^-1)^2 with NRZ pulses delayed by half a period, with the coefficients of
-the architecture (c1 = 0.3, c2 = 0.5, d1 = d2 = 6.67, d0 = 0.875) and each RC placed at
-1.10 times T/c.
+from the NTF (1 - z^-1)^2 with NRZ pulses delayed by half a period, with c1 = 0.3, c2 = 0.5,
+d1 = d2 = 6.67 and d0 = 0.875, and each RC placed at 1.10 times T/c.
 
 | Block | File | Contents |
 |---|---|---|
 | ota | `circuits/ota.spice` | two inverters between shared top and bottom mirrors, CM control input |
-| cmfb | `circuits/cmfb.spice` | PMOS sense pairs on the outputs and on vcm, steering part of the bottom mirror |
+| cmfb | `circuits/cmfb.spice` | one PMOS pair for each output against vcm, steering part of the bottom mirror |
 | bias | `circuits/bias.spice` | ibias diode, mirror gate lines, power-down clamps |
 | integrator_core | `circuits/integrator_core.spice` | ota, cmfb and bias of integrator 1 (the cell to be drawn) |
-| integrator1, integrator2 | `circuits/integrator.spice` | R (10 segments), C and reset transmission gates around each core |
+| integrator1, integrator2 | `circuits/integrator.spice` | R in 10 segments, C and reset transmission gates around each core |
 | dac | `circuits/dac.spice` | lvt transmission gates from vrefp and vrefn, Rdac in 10 segments |
-| summer | `circuits/summer.spice` | Rf1, Rf2, R0 in res_xhigh_po, 10 segments each, MIM shunt capacitors |
-| comparator | `circuits/comparator.spice` | PMOS-input StrongARM, SR latch, clock buffer |
+| summer | `circuits/summer.spice` | Rf1, Rf2 and R0 in res_xhigh_po, 10 segments each, MIM shunt capacitors |
+| comparator | `circuits/comparator.spice` | PMOS-input StrongARM, SR latch cleared by pd, clock buffer |
 | retimer | `circuits/retimer.spice` | clock gate, falling-edge flip-flops for bit and reset, DAC drivers (kit cells) |
 | modulator | `circuits/modulator.spice` | top level with the ports above |
 
@@ -110,38 +112,45 @@ the architecture (c1 = 0.3, c2 = 0.5, d1 = d2 = 6.67, d0 = 0.875) and each RC pl
 
 The controller (`rtl/incremental_controller.sv`) raises rst, releases it for a window of
 exactly 256 DAC pulses, samples each bit on the rising edge in the middle of its pulse and
-reports D = 2 acc2 - acc1, where acc1 is the sum of the bits (as +1 and -1) and acc2 the sum
+reports D = 2 acc2 - acc1. Here acc1 is the sum of the bits (as +1 and -1) and acc2 the sum
 of acc1. D / 65536 is the input over full scale.
 
 | Port | Direction | Description |
 |---|---|---|
 | clk | input | the macro clock |
 | reset_n | input | asynchronous clear, active low |
-| pd | input | power-down; aborts a conversion and holds rst high |
+| pd | input | power-down, which aborts a conversion and holds rst high |
 | convert | input | while high, conversions run back to back with two periods of reset between them |
 | bit_in | input | the macro's bit output |
 | rst | output | to the macro's rst pin |
 | valid | output | one-period pulse when result is new |
 | result[17:0] | output | D, signed |
 
-After pd falls, or after reset_n rises, rst stays high for 11 more periods so that bias and
-common mode have settled (wake-up is within 20 us) before the first window opens.
+After pd falls, or after reset_n rises, rst stays high for 11 more periods before the first
+window opens, so that bias and common mode have settled.
 
 ## Power-down and wake-up
 
 With pd high, the bias clamps pull every mirror gate to its rail, so the OTAs and CMFBs carry
 no current, and the clock is gated in the first cell it enters. pd also forces the internal
-reset high and the bit low asynchronously, so the state is defined after a supply ramp
-without any clock edge. The internal reset is released only at a falling clock edge after pd
-has fallen, and the integrators come up as followers.
+reset high, the bit low and the comparator's latch clear, asynchronously, so the state is
+defined after a supply ramp without any clock edge. The internal reset is released only at a
+falling clock edge after pd has fallen, and the integrators come up as followers.
+
+The wake-up figure is the later of two times after pd falls: the OTA1 supply current within
+2 % of a run at the same corner that was never powered down, and both integrators' output CM,
+averaged over each clock period, within 10 mV of vcm. A bench whose last period is outside
+either band fails.
 
 ## Verification
 
-Each bench is a plain ngspice deck in `benches/`, listed in `signoff/modulator.toml`. Kit
-standard cells are simulated from their extracted layouts.
+Each bench is a plain ngspice deck in `benches/`, listed in `signoff/modulator.toml`, and
+prints the CPU time of its run as `cpu_s`. Kit standard cells are simulated from their
+extracted layouts.
 
 BENCH_TABLE
 
-The measurement code in `python/ctsdm` (spectrum, SNDR, bit decisions) has its own tests in
-`tests/`. The design review of the plan and its covering runs are in `doc/design_review.rst`,
-and the failures met during design, with their fixes, in `doc/failures.rst`.
+The measurement code in `python/ctsdm` (spectrum, SNDR, bit decisions, settling) has its own
+tests in `tests/`. The design review of the plan and its covering runs are in
+`doc/design_review.rst`, and the failures met during design, with their fixes, in
+`doc/failures.rst`.
