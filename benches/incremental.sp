@@ -53,10 +53,6 @@ cclk clk_buffered 0 5f
 cbit bit 0 10f
 crst rst 0 5f
 
-* keep the default truncation tolerance, which XSPICE lowers to 1 when an A device is present
-* and which then more than doubled the run time, and tighten reltol instead: with the default,
-* the re-timer flip-flop changed state at the comparator's decision in some periods at ss_cold
-.option xtrtol=7 reltol=2e-4
 .tran 10n 566u 0 200n
 .control
 set num_threads=1

@@ -35,6 +35,10 @@ rinn inns inn 1k
 gservo 0 servo o2p o2n 1u
 cservo servo 0 1
 
+* start the operating point near the balanced state, since the servo loop also has a
+* railed solution that the operating point found at ss_cold
+.nodeset v(servo)=0 v(o1p)=0.6 v(o1n)=0.6 v(o2p)=0.6 v(o2n)=0.6 v(vg1p)=0.6 v(vg1n)=0.6
+
 * first integrator, broken at the OTA outputs
 xcore1 vdd 0 ibias pd pdb vcm vg1p vg1n oc1p oc1n o1p o1n pbias nbias integrator_core
 vpr1p oc1p o1p dc 0 ac 0

@@ -39,6 +39,9 @@ clrstib rstib 0 10f
 clpdi pdi 0 10f
 clpdib pdib 0 10f
 
+* res_xhigh_po can give the sum nodes a false operating point of thousands of volts
+.nodeset v(sump)=0.6 v(sumn)=0.6 v(dacp)=0.6 v(dacn)=0.6
+
 .control
 set num_threads=1
 option reltol=1e-4

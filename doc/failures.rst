@@ -66,6 +66,17 @@ DAC switch resistance too high at ss_cold
 :Fix: lvt transmission gates (nfet 6/0.5, pfet 6/0.35). The worst case is now 1.36 kohm.
 :Run: switch resistance characterisation of the DAC at tt, ss_cold and ff_hot.
 
+Operating points of the block benches
+-------------------------------------
+:Symptom: in the first whole sign-off run the stability bench found no unity-gain crossing at
+   ss_cold, and the summer bench saw no DAC edge at tt and ss_cold.
+:Cause: both operating points were false. In the stability bench the bench servo that trims
+   integrator 1's input had a railed solution (servo at 10.7 V, OTA1 starved), and in the
+   summer bench res_xhigh_po put the sum nodes near -13.9 kV.
+:Fix: ``.nodeset`` at the balanced state on the integrator, servo, sum and DAC nodes of those
+   two benches. The circuits are unchanged.
+:Run: ``stability`` and ``summer`` at tt, ss_cold and ff_hot.
+
 Sum sampled inside the strobe kick
 ----------------------------------
 :Symptom: the first summer bench gave ``step_ratio`` 0.82 at ff_hot.
@@ -98,9 +109,12 @@ Latches flipped in the transistor run
    keep the step short through each edge. A 150-period run then showed no bit change on a
    rising edge, against five before. The tran bench prints the peak of the internal reset
    over its record (``reset_peak_v``) so that a recurrence shows. The incremental bench, where
-   d_cosim runs beside the circuit, still showed six such changes at ss_cold (an error of
-   2.0 % FS), and eight with Gear integration. It now runs with reltol = 2e-4, which gave none
-   and an error of 0.14 % FS, at about twice the run time.
+   d_cosim runs beside the circuit, had been given back the default truncation tolerance
+   that XSPICE lowers to 1, for speed. It then showed six such changes at ss_cold (an error of
+   2.0 % FS), eight with Gear integration, and with reltol = 2e-4 none at ss_cold but a
+   numerical overflow in a res_xhigh_po segment at ff_hot. It now runs with ngspice's own
+   setting for XSPICE decks, which gave no change on a rising edge and errors of 0.14 and
+   0.13 % FS at ss_cold and ff_hot, at about twice the run time.
 :Run: ``tran`` at tt and ss_cold with the re-timer nodes saved, 36 to 1000 periods, and
    ``incremental`` at ss_cold, one run for each simulator setting tried.
 
