@@ -40,16 +40,16 @@ pending list.
      - Costs SNDR margin
      - Clock duty held to 48 to 52 %, excess delay defined as the clock high time, DAC edge
        within 5 ns of the falling edge.
-     - Offline model sweep at 48 and 52 % duty (pending with the model); ``summer`` prints
-       ``dac_delay_ns``.
+     - Offline model sweep at 48 and 52 % duty (pending with the model); the row
+       ``dac_edge`` holds the DAC edge within 5 ns of the falling clock edge at every corner.
    * - 4
      - A 16 Mohm R0 of poly is a distributed line behind about 1 Mohm and delivers only about
        45 % of the direct-path step by the next sample, about 9 dB of SQNR.
      - Close to blocking the SNDR rows
      - Every summing resistor shunted by a MIM capacitor in the ratio of its conductance; R0
        netlisted in at least ten segments.
-     - ``summer`` prints ``step_ratio`` (direct-path step sampled at T/2 over its final value)
-       at every corner; ``tran`` ``sndr_db``.
+     - The row ``summer_step`` holds the direct-path step sampled at T/2 to at least 0.95 of
+       its final value at every corner (``summer`` bench); ``tran`` ``sndr_db``.
    * - 5
      - A 40 dB loaded gain for OTA1 is out of reach at 0.5 uA per inverter into about 2 Mohm
        per side, and is not needed.
@@ -76,7 +76,8 @@ pending list.
        31 minutes, over the 30-minute aim of CI.
      - Costs the CI time aim
      - The tran record is sized from a timed run, at least 2048 cycles and at most 20 minutes.
-     - CPU time per bench from the whole CI run, in the README.
+     - Every bench prints the CPU time of its run (``cpu_s``); the figures of the whole CI run
+       are in the README. The tran run took 27 minutes of one core in that run, which stays on the pending list.
    * - 9
      - Nothing held the integrators in reset until wake-up ended. A conversion requested as
        pd falls would integrate its first, most heavily weighted pulses on an unsettled OTA,

@@ -46,9 +46,13 @@ OTA1 offset sigma above its target
 ----------------------------------
 :Symptom: 1.14 mV sigma over 10 mismatch samples, where the kit's threshold mismatch
    coefficients predict 0.70 mV for the drawn gate areas.
-:Cause: not found yet.
-:Fix: none yet. The incremental bench prints each sample's OTA1 offset beside its error.
-:Run: ``core_offset`` at tt with 10 samples.
+:Cause: not found. The 10 samples of the incremental bench on the final netlist, where the
+   offset is read from integrator 1 as a follower at the end of each run, give 0.62 mV, so
+   the two estimates disagree.
+:Fix: none yet; the item is on the pending list. The incremental bench prints each sample's
+   OTA1 offset beside its error.
+:Run: ``core_offset`` at tt with 10 samples, on the netlist before the CMFB was changed, and
+   ``incremental`` with 10 samples.
 
 Direct-path step short of 0.95
 ------------------------------

@@ -32,13 +32,30 @@ after sampling, and the direct path compensates that excess loop delay.
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet, simulated by the
-project's benches through the sign-off command in the run named in the last column
-(`signoff run signoff/modulator.toml`, bench and corner). Devices are silent in a transient,
+Every figure below comes from the schematic, since no block is drawn yet. Each was made by
+the bench named in the last column, in one whole run of `signoff run signoff/modulator.toml`
+on a clean clone, which ended SIGNOFF OPEN. Devices are silent in a transient,
 so the transistor SNDR holds quantization and distortion, not circuit noise. The model rows
 are not built yet.
 
-RESULTS_TABLE
+| Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Run (bench) |
+|---|---|---|---|---|---|---|
+| SNDR, transistors | -5 dBFS, 1 kHz, 2048 periods | 63.08 dB | | | at least 55 dB | tran |
+| Signal level | same run | -4.97 dBFS | | | | tran |
+| Power | 1.8 V, vdd times supply, ibias and reference currents | 7.21 uW | | | at most 40 uW | tran |
+| Incremental error | +0.2 FS, 256 periods, from power-down | 0.093 % FS | 0.142 % FS | 0.132 % FS | at most 2 % FS | incremental |
+| Incremental error, mismatch | 10 fixed-seed samples at tt, worst | 0.97 % FS | | | at most 2 % FS | incremental |
+| OTA1 offset, mismatch | same 10 samples, largest and sigma | 1.70 mV, 0.62 mV | | | sigma target 0.7 mV | incremental |
+| Wake-up | supply ramp with pd high; pd asserted while running | 3.9 us, 3.2 us | 3.9 us, 3.2 us | 3.9 us, 3.2 us | at most 20 us | wakeup |
+| Power-down current | clock running, analog and macro logic | | | 5.1 nA (4.6 + 0.5) | at most 200 nA | powerdown |
+| CMFB phase margin | integrator 1, integrator 2 | 129 deg, 99 deg | 128 deg, 101 deg | 131 deg, 98 deg | at least 55 deg | stability |
+| Differential loop phase margin | integrator 1, integrator 2, each loaded by its next stage | 98 deg, 97 deg | 99 deg, 97 deg | 98 deg, 96 deg | at least 55 deg | stability |
+| Loaded DC gain | OTA1, OTA2 | 31.3 dB, 35.9 dB | 31.8 dB, 36.6 dB | 30.3 dB, 34.8 dB | target 30 dB | stability |
+| Direct-path step at T/2 | over its final value, kickback included | 1.005 | 1.011 | 1.000 | at least 0.95 | summer |
+| DAC edge | after the falling clock edge at the pin | 2.1 ns | 3.7 ns | 1.5 ns | at most 5 ns | summer |
+| Comparator decision | 100 uV input | 1.8 ns | 20.0 ns | 0.8 ns | at most 400 ns | comparator |
+| SNDR, model | every corner | | | | at least 55 dB | not built yet |
+| Model against transistors | +0.2 FS conversion | | | | at most 0.5 % FS | not built yet |
 
 Corners: tt is typical at 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high
 resistors and capacitors, ff_hot is ff at 1.98 V and 70 C with low resistors and capacitors.
@@ -148,7 +165,21 @@ Each bench is a plain ngspice deck in `benches/`, listed in `signoff/modulator.t
 prints the CPU time of its run as `cpu_s`. Kit standard cells are simulated from their
 extracted layouts.
 
-BENCH_TABLE
+| Bench | What it runs | Corners | CPU time per run |
+|---|---|---|---|
+| tran | whole circuit, 16 + 2048 periods, SNDR from the bitstream and power | tt | 1638 s |
+| incremental | whole circuit and the controller in d_cosim, from power-down | all, and 10 samples at tt | 465 to 657 s |
+| wakeup | whole circuit, a never-powered-down reference run and two wake-ups | all | 68 to 72 s |
+| powerdown | whole circuit with split rails, pd high, clock running | ff_hot | 20 s |
+| stability | loop-break AC of both CMFB loops and both differential loops | all | 18 to 26 s |
+| summer | re-timer, DAC, summer and comparator, one DAC edge | all | 128 to 149 s |
+| comparator | clock gate and comparator, +/-100 uV | all | 31 to 43 s |
+| retimer | power-down forcing and release of the re-timer | all | 14 to 18 s |
+| controller_cosim | controller in d_cosim against a known bit pattern | all | 118 to 128 s |
+| core_wakeup, core_offset | integrator core alone (run with `signoff sim` while designing) | | |
+
+The CPU times are from the same whole run, in which eight runs shared eight cores. The whole
+run took 28 minutes.
 
 The measurement code in `python/ctsdm` (spectrum, SNDR, bit decisions, settling) has its own
 tests in `tests/`. The design review of the plan and its covering runs are in
