@@ -12,6 +12,7 @@ from ctsdm import (crossings, decisions, mean_absolute_current, mean_current, re
                    sample_bits)
 
 CASES = Path(__file__).resolve().parent / "cases"
+# Generated file: written by ngspice -b clocked_bits.sp in tests/cases, and committed with it
 CLOCKED_BITS = CASES / "clocked_bits.txt"
 PATTERN = [1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1]
 VDD = 1.8

@@ -1,6 +1,7 @@
 Clock and bit waveforms for the bitstream tests
 * The bit changes 3 ns after each falling clock edge and carries the pattern
 * 1101 0001 1100 1011, so that rising-edge samples 1 to 16 read it back.
+* Writes clocked_bits.txt, the committed input of tests/test_bitstream.py (ngspice -b clocked_bits.sp).
 vclk clk 0 pulse(0 1.8 1u 5n 5n 971.5625n 1.953125u)
 vbit bit 0 pwl(0 0 1.9820625u 0 1.9870625u 1.8 5.8883125u 1.8 5.8933125u 0
 + 7.8414375u 0 7.8464375u 1.8 9.7945625u 1.8 9.7995625u 0 15.6539375u 0 15.6589375u 1.8
