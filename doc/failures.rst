@@ -155,3 +155,28 @@ xhigh_po summer dominates the transistor run time
 :Fix: res_xhigh_po is kept for area, since only the summer's ratios count. The tran record is
    2048 periods with a Hann window, and the run's maximum step is 200 ns.
 :Run: ``tran`` at tt with a short record.
+
+NMOS mirror compliance at 100 mV
+--------------------------------
+:Symptom: a plain nfet_01v8 mirror unit at ss_cold carries only 96 to 97.5 % of its
+   200 mV current when 100 mV is across it, for L from 2 to 16 um and currents from 30 to
+   500 nA. nfet_01v8_lvt gives 96.3 to 97.0 %. pfet_01v8 units reach 98.2 % at 32/4 um.
+:Cause: subthreshold drain dependence that does not fall with channel length in the kit's
+   models, on top of the 1 - exp(-Vds/Ut) term.
+:Fix: none on the main branch yet. The branch ``corners-wip`` steers the whole bottom current
+   from the CMFB, so that the top mirror alone sets the OTA current, and builds the PMOS
+   mirrors from 32/4 um units.
+:Run: single-device operating points of a diode and its mirror at ss_cold, outside
+   sign-off.
+
+Stability bench servo of the wrong sign
+---------------------------------------
+:Symptom: with the servo's correction bounded to 25 mV a side and a 1 Gohm leak on its node,
+   the stability bench at tt settled with the servo at its bound, integrator 2 railed
+   (1.78 V and 0.02 V) and no CMFB unity-gain crossing.
+:Cause: at DC the servo closes a loop of positive sign through integrator 1, so once its
+   node has a leak, a railed solution exists. Without the leak the saturated tanh left the
+   servo node singular.
+:Fix: on ``corners-wip`` the servo integrates again and the bound keeps a small linear term;
+   tt, ss_cold and ff_hot then balance. The 10 mismatch samples at ss_cold were not run.
+:Run: ``stability`` at tt, ss_cold and ff_hot on the branch ``corners-wip``.
