@@ -169,13 +169,14 @@ NMOS mirror compliance at 100 mV
 :Run: single-device operating points of a diode and its mirror at ss_cold, outside
    sign-off.
 
-Stability bench servo of the wrong sign
----------------------------------------
+Railed solution of the bounded stability servo
+----------------------------------------------
 :Symptom: with the servo's correction bounded to 25 mV a side and a 1 Gohm leak on its node,
    the stability bench at tt settled with the servo at its bound, integrator 2 railed
    (1.78 V and 0.02 V) and no CMFB unity-gain crossing.
-:Cause: at DC the servo closes a loop of positive sign through integrator 1, so once its
-   node has a leak, a railed solution exists. Without the leak the saturated tanh left the
+:Cause: in the railed solution the servo's 25 mV drives integrator 1 by about 1 V, which
+   holds integrator 2 at its rails, so once the servo node has a leak this state is
+   self-consistent. The sign of the servo loop was inferred from that state, not analysed. Without the leak the saturated tanh left the
    servo node singular.
 :Fix: on ``corners-wip`` the servo integrates again and the bound keeps a small linear term;
    tt, ss_cold and ff_hot then balance. The 10 mismatch samples at ss_cold were not run.
