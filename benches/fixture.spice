@@ -20,6 +20,10 @@ ribias ibsup ibias 1g
 * clock, 50% duty at mid-swing, 5 ns edges, 100 ohm source, first rise at clock_delay + T/4
 * Each edge is a 5 ns ramp written as five straight pieces. Their corners keep ngspice's step
 * short through the edge; single steps of about 1 ns across it flipped latches.
+* Flat corners every 2 ns for 30 ns after each rise keep the step short through the
+* comparator's decision, which at ss_cold ends up to 15 ns after the strobe. One 2.1 ns
+* step across it flipped the re-timer's reset flop in the simulator alone.
 vclk clk_s 0 pwl(0 0 {tclk/4 + 0n} {vdd*0} {tclk/4 + 1n} {vdd*0.2} {tclk/4 + 2n} {vdd*0.4} {tclk/4 + 3n} {vdd*0.6} {tclk/4 + 4n} {vdd*0.8} {tclk/4 + 5n} {vdd*1}
++ {tclk/4 + 7n} {vdd} {tclk/4 + 9n} {vdd} {tclk/4 + 11n} {vdd} {tclk/4 + 13n} {vdd} {tclk/4 + 15n} {vdd} {tclk/4 + 17n} {vdd} {tclk/4 + 19n} {vdd} {tclk/4 + 21n} {vdd} {tclk/4 + 23n} {vdd} {tclk/4 + 25n} {vdd} {tclk/4 + 27n} {vdd} {tclk/4 + 29n} {vdd} {tclk/4 + 31n} {vdd} {tclk/4 + 33n} {vdd} {tclk/4 + 35n} {vdd}
 + {3*tclk/4 + 0n} {vdd*1} {3*tclk/4 + 1n} {vdd*0.8} {3*tclk/4 + 2n} {vdd*0.6} {3*tclk/4 + 3n} {vdd*0.4} {3*tclk/4 + 4n} {vdd*0.2} {3*tclk/4 + 5n} {vdd*0} {tclk} 0) r=0 td={clock_delay}
 rclk clk_s clk 100

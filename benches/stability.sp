@@ -26,10 +26,12 @@ xdac vddl 0 vrefp vrefn dsel dselb dacp dacn vg1n vg1p dac
 * The shared sum node closes a DC loop of positive gain (o2 to o1 through OTA1's output resistance, back through R2),
 * which the quantizer holds in the modulator. Without the servo the operating point latches both integrators to the rails.
 * The servo integrates o2p - o2n into 1 F, so it is far below the 1 Hz and 10 Hz sweep starts.
+* Its correction is bounded to 25 mV a side with a small linear leak, so that the positive
+* DC loop has no railed solution for the operating point to find.
 vinp0 inp0 0 0.43325
 vinn0 inn0 0 0.76675
-einp inps inp0 servo 0 0.5
-einn inns inn0 servo 0 -0.5
+binp inps inp0 v = 0.025 * tanh(20 * v(servo)) + 1e-4 * v(servo)
+binn inns inn0 v = -0.025 * tanh(20 * v(servo)) - 1e-4 * v(servo)
 rinp inps inp 1k
 rinn inns inn 1k
 gservo 0 servo o2p o2n 1u
@@ -40,21 +42,21 @@ cservo servo 0 1
 .nodeset v(servo)=0 v(o1p)=0.6 v(o1n)=0.6 v(o2p)=0.6 v(o2n)=0.6 v(vg1p)=0.6 v(vg1n)=0.6
 
 * first integrator, broken at the OTA outputs
-xcore1 vdd 0 ibias pd pdb vcm vg1p vg1n oc1p oc1n o1p o1n pbias nbias integrator_core
+xcore1 vdd 0 ibias pd pdb vcm vg1p vg1n oc1p oc1n o1p o1n pbias integrator_core
 vpr1p oc1p o1p dc 0 ac 0
 vpr1n oc1n o1n dc 0 ac 0
 ipr1p 0 o1p dc 0 ac 0
 ipr1n 0 o1n dc 0 ac 0
-xrc1 0 vdd rst rstb inp inn vg1p vg1n o1p o1n integrator_rc lseg=200 cw=30 cl=29.5
+xrc1 0 vdd rst rstb inp inn vg1p vg1n o1p o1n integrator_rc lseg=200 cw=30 cl=32.25
 
 * second integrator, broken at the OTA outputs
-xota2 vdd 0 vg2p vg2n oc2p oc2n pbias nbias cmctl2 ota
+xota2 vdd 0 vg2p vg2n oc2p oc2n pbias cmctl2 ota
 xcmfb2 vdd 0 o2p o2n vcm pbias pd cmctl2 cmfb
 vpr2p oc2p o2p dc 0 ac 0
 vpr2n oc2n o2n dc 0 ac 0
 ipr2p 0 o2p dc 0 ac 0
 ipr2n 0 o2n dc 0 ac 0
-xrc2 0 vdd rst rstb o1p o1n vg2p vg2n o2p o2n integrator_rc lseg=401 cw=16.2 cl=16.2
+xrc2 0 vdd rst rstb o1p o1n vg2p vg2n o2p o2n integrator_rc lseg=401 cw=16.95 cl=16.95
 
 * summer and idle comparator, direct path crossed as at the top level
 vgclk gclk 0 0
@@ -68,14 +70,14 @@ vtp tgp 0 dc 0.6 ac 0.5
 vtn tgn 0 dc 0.6 ac -0.5
 rtp tgp g3p 1k
 rtn tgn g3n 1k
-xota3 vdd 0 g3p g3n a3p a3n pbias nbias cmctl3 ota
+xota3 vdd 0 g3p g3n a3p a3n pbias cmctl3 ota
 xcmfb3 vdd 0 a3p a3n vcm pbias pd cmctl3 cmfb
-xr3 0 vdd rst rstb a3p a3n vcm vcm vcm vcm integrator_rc lseg=401 cw=16.2 cl=16.2
+xr3 0 vdd rst rstb a3p a3n vcm vcm vcm vcm integrator_rc lseg=401 cw=16.95 cl=16.95
 xsum3 0 a3p a3n vcm vcm vcm vcm s3p s3n summer
 xcmp3 vddl 0 gclk pd s3p s3n lat3p lat3n comparator
 rtp4 tgp g4p 1k
 rtn4 tgn g4n 1k
-xota4 vdd 0 g4p g4n a4p a4n pbias nbias cmctl4 ota
+xota4 vdd 0 g4p g4n a4p a4n pbias cmctl4 ota
 xcmfb4 vdd 0 a4p a4n vcm pbias pd cmctl4 cmfb
 xsum4 0 vcm vcm a4p a4n vcm vcm s4p s4n summer
 xcmp4 vddl 0 gclk pd s4p s4n lat4p lat4n comparator
@@ -88,8 +90,22 @@ xcmp4 vddl 0 gclk pd s4p s4n lat4p lat4n comparator
 set num_threads=1
 save all
 op
-print v(o1p) v(o1n) v(o2p) v(o2n) v(vg1p) v(vg1n) v(vg2p) v(sump) v(sumn) v(dacp) v(dacn) v(servo) v(a3p) v(a3n) v(a4p) v(a4n) v(xcore1.xota.vtop) v(xcore1.xota.vbot) v(pbias) v(nbias) v(cmctl2)
+print v(o1p) v(o1n) v(o2p) v(o2n) v(vg1p) v(vg1n) v(vg2p) v(sump) v(sumn) v(dacp) v(dacn) v(servo) v(a3p) v(a3n) v(a4p) v(a4n) v(pbias) v(cmctl2)
 print -i(vsupply)
+
+* report the settled output CM of each integrator against vcm
+let cm1_error_mv = 1000 * abs((v(o1p) + v(o1n)) / 2 - v(vcm))
+let cm2_error_mv = 1000 * abs((v(o2p) + v(o2n)) / 2 - v(vcm))
+echo "cm1_error_mv = $&cm1_error_mv"
+echo "cm2_error_mv = $&cm2_error_mv"
+let servo_mv = 1000 * (v(inps) - v(inp0))
+echo "servo_mv = $&servo_mv"
+
+* report the mirror drops of OTA2, the same circuit as OTA1's core
+let top_drop_mv = 1000 * (v(vdd) - v(xota2.vtop))
+let bottom_drop_mv = 1000 * v(xota2.vbot)
+echo "top_drop_mv = $&top_drop_mv"
+echo "bottom_drop_mv = $&bottom_drop_mv"
 
 * loaded DC gain
 ac dec 10 1 10

@@ -2,25 +2,25 @@
 .subckt cmfb vdd vss sensep sensen vcm pbias pd cmctl
 
 * tail sources, one for each pair
-xtaila taila pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 PMOS unit, 0.125 uA
-xtailb tailb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 PMOS unit, 0.125 uA
+xtaila taila pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=8 ad=18.6 as=18.6 pd=132.6 ps=132.6 ; 8 fingers of 8/4, 0.25 uA
+xtailb tailb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=8 ad=18.6 as=18.6 pd=132.6 ps=132.6 ; 8 fingers of 8/4, 0.25 uA
 
 * one pair for each output against vcm
 * Each output has its own pair so that a differential swing moves the two pairs in opposite
 * directions and cancels in the sum; one shared tail would shift the CM with the swing squared.
-xsa vss sensep taila taila sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6 ; wide and short for Vsg near 0.85 V at ss_cold
-xra cmctl vcm taila taila sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xsb vss sensen tailb tailb sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xrb cmctl vcm tailb tailb sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xsa dump sensep taila taila sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2 ; lvt keeps the tails out of triode at ss_cold, 48 um2 for a CM offset sigma under 1 mV
+xra cmctl vcm taila taila sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2
+xsb dump sensen tailb tailb sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2
+xrb cmctl vcm tailb tailb sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2
+
+* sense-side diode
+* The sense drains would otherwise sit at vss, about 0.4 V below the reference drains,
+* and the pairs' output conductance would then move the balance point off vcm.
+xds dump dump vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 ; the control diode's twin
 
 * control diode
-xd cmctl cmctl vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; 2 NMOS units, 0.125 uA at balance, so the 7.5-unit steered device gets 0.47 uA
+xd cmctl cmctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 ; 2 fingers of 8/8, 0.25 uA at balance, so the 8-finger sink gets 1.0 uA
 
 * power-down clamp
 xpd cmctl pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wire loads (estimates)
-cw1 taila vss 5f
-cw2 tailb vss 5f
-cw3 cmctl vss 5f
 .ends cmfb

@@ -46,15 +46,15 @@ cw3 outp vss 10f
 cw4 outn vss 10f
 .ends integrator_rc
 
-* first integrator, R1 = 2 Mohm and C1 = 3.58 pF
-.subckt integrator1 vdd vss ibias pd pdb vcm rst rstb inp inn vgp vgn outp outn pbias nbias
-xcore vdd vss ibias pd pdb vcm vgp vgn outp outn outp outn pbias nbias integrator_core
-xrc vss vdd rst rstb inp inn vgp vgn outp outn integrator_rc lseg=200 cw=30 cl=29.5 ; 10 x 200 kohm at tt, 2 x 1.79 pF
+* first integrator, R1 = 2 Mohm and C1 = 3.9 pF
+.subckt integrator1 vdd vss ibias pd pdb vcm rst rstb inp inn vgp vgn outp outn pbias
+xcore vdd vss ibias pd pdb vcm vgp vgn outp outn outp outn pbias integrator_core
+xrc vss vdd rst rstb inp inn vgp vgn outp outn integrator_rc lseg=200 cw=30 cl=32.25 ; 10 x 200 kohm at tt, 2 x 1.95 pF, RC 1.20 T
 .ends integrator1
 
-* second integrator, R2 = 4 Mohm and C2 = 1.07 pF
-.subckt integrator2 vdd vss pd pdb vcm rst rstb inp inn outp outn pbias nbias
-xota vdd vss vgp vgn outp outn pbias nbias cmctl ota
+* second integrator, R2 = 4 Mohm and C2 = 1.17 pF
+.subckt integrator2 vdd vss pd pdb vcm rst rstb inp inn outp outn pbias
+xota vdd vss vgp vgn outp outn pbias cmctl ota
 xcmfb vdd vss outp outn vcm pbias pd cmctl cmfb
-xrc vss vdd rst rstb inp inn vgp vgn outp outn integrator_rc lseg=401 cw=16.2 cl=16.2 ; 10 x 400 kohm at tt, 2 x 0.535 pF
+xrc vss vdd rst rstb inp inn vgp vgn outp outn integrator_rc lseg=401 cw=16.95 cl=16.95 ; 10 x 400 kohm at tt, 2 x 0.585 pF, RC 1.20 T
 .ends integrator2

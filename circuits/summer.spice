@@ -79,6 +79,18 @@ xrd0n8 d0n8 d0n9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=220.4
 xrd0n9 d0n9 sumn vss sky130_fd_pr__res_xhigh_po w=0.35 l=220.4
 xcd0n dn sumn sky130_fd_pr__cap_mim_m3_1 w=9.07 l=9.07
 
+* cancel the sum node's back-injection between the integrators
+* Each sum node carries 0.47 of x2, which Rf1 feeds back into x1 as x2 / 4.54 Mohm (and x1
+* into x2 likewise). Through OTA1's finite output resistance this closed a positive loop that
+* moved the NTF zeros at ff_hot. A crossed 4.54 Mohm branch between the integrator outputs
+* injects the opposite current, and its capacitor matches the shunt capacitors' share.
+xrxp0 x1p xp1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=308.2 ; 2 x 2.27 Mohm, Rf1 / 0.469
+xrxp1 xp1 x2n vss sky130_fd_pr__res_xhigh_po w=0.35 l=308.2
+xcxp x1p x2n sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58 ; 0.49 pF, Cf1 x 0.469 less the poly parasitics
+xrxn0 x1n xn1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=308.2
+xrxn1 xn1 x2p vss sky130_fd_pr__res_xhigh_po w=0.35 l=308.2
+xcxn x1n x2p sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58
+
 * wire loads (estimates)
 cwsump sump vss 5f
 cwsumn sumn vss 5f
