@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/modulator.toml
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl tran test pytest signoff clean
+.PHONY: all venv rtl tran test pytest signoff layout layout-picture clean
 
 all: tran
 
@@ -28,8 +28,24 @@ tran: venv rtl
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
+# first integrator's core, drawn by Magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/integrator_core.gds
+build/layout/integrator_core.gds: layout/integrator_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/integrator_core.tcl </dev/null >magic.log 2>&1
+	@grep -E "^(drawing|pattern|placed|routing|routed|integrator_core:|wrote|Error)" build/layout/magic.log
+	@! grep -q "^Error parsing" build/layout/magic.log
+	@test -s $@ || { echo "Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
+
+layout-picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/integrator_core.gds doc/integrator_core.png
+
 # every configuration, whole
-signoff: venv rtl
+signoff: venv rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -24,10 +24,10 @@ xdac vddl 0 vrefp vrefn dsel dselb dacp dacn vgn vgp dac
 
 * first integrator in reset, each inverter settles at its own trip point
 * R1 is fed from the DAC outputs, so no DC current reaches the virtual grounds and no switch drop adds to the offset.
-xint1 vdd 0 ibias pd pdb vcm rst rstb dacp dacn vgp vgn outp outn pbias nbias integrator1
+xint1 vdd 0 ibias pd pdb vcm rst rstb dacp dacn vgp vgn outp outn pbias integrator1
 
 * next stages, integrator 2 also in reset
-xint2 vdd 0 pd pdb vcm rst rstb outp outn out2p out2n pbias nbias integrator2
+xint2 vdd 0 pd pdb vcm rst rstb outp outn out2p out2n pbias integrator2
 vgclk gclk 0 0
 xsum 0 outp outn out2p out2n dacn dacp sump sumn summer
 xcmp vddl 0 gclk pd sump sumn latp latn comparator

@@ -2,6 +2,14 @@
 
 * supplies and references
 vsupply vdd 0 {vdd}
+vcore vdd vddc 0
+
+* filter the core current over 50 ns
+* The current of a supply branch loaded by large gates rings from step to step under the
+* trapezoidal rule; the filter only delays the settling it reports.
+hcore icore_raw 0 vcore 1
+rcore icore_raw icore_f 1k
+ccore icore_f 0 50p
 vlogic vddl 0 {vdd}
 vref vcmsrc 0 0.6
 rvcm vcmsrc vcm 1k
@@ -27,9 +35,9 @@ xdsel dselb 0 0 vddl vddl dsel sky130_fd_sc_hd__inv_1
 
 * both integrators with their next-stage loads
 * The DAC and comparator run from vddl, so i(vsupply) stays the integrators' own current.
-xint1 vdd 0 ibias pd pdb vcm rst rstb vcm vcm vg1p vg1n x1p x1n pbias nbias integrator1
+xint1 vddc 0 ibias pd pdb vcm rst rstb vcm vcm vg1p vg1n x1p x1n pbias integrator1
 xdac vddl 0 vrefp vrefn dsel dselb dacp dacn vg1n vg1p dac
-xint2 vdd 0 pd pdb vcm rst rstb x1p x1n x2p x2n pbias nbias integrator2
+xint2 vdd 0 pd pdb vcm rst rstb x1p x1n x2p x2n pbias integrator2
 vgclk gclk 0 0
 xsum 0 x1p x1n x2p x2n dacn dacp sump sumn summer
 xcmp vddl 0 gclk pd sump sumn latp latn comparator
@@ -40,7 +48,7 @@ xcmp vddl 0 gclk pd sump sumn latp latn comparator
 
 .control
 set num_threads=1
-save v(x1p) v(x1n) v(x2p) v(x2n) v(pd) i(vsupply) @m.xint1.xcore.xota.xtop.msky130_fd_pr__pfet_01v8[id]
+save v(x1p) v(x1n) v(x2p) v(x2n) v(pd) i(vsupply) v(icore_f)
 tran 10n 40u
 
 * analog current in power-down
@@ -48,10 +56,10 @@ meas tran ipd_avg avg i(vsupply) from=2u to=4.9u
 let ipd_analog_na = -1e9 * ipd_avg
 echo "ipd_analog_na = $&ipd_analog_na"
 
-* OTA1 current within 2% of final
-let iota = @m.xint1.xcore.xota.xtop.msky130_fd_pr__pfet_01v8[id]
-meas tran iota_final avg iota from=38u to=40u
-let ierr = abs(iota / iota_final - 1)
+* integrator 1 core current within 2% of final
+let icore = v(icore_f)
+meas tran icore_final avg icore from=38u to=40u
+let ierr = abs(icore / icore_final - 1)
 meas tran tbias when ierr=0.02 cross=last
 let bias_us = (tbias - 5u) * 1e6
 echo "bias_us = $&bias_us"
@@ -62,6 +70,13 @@ let cm2 = (v(x2p) + v(x2n)) / 2
 let cmerr = max(abs(cm1 - 0.6), abs(cm2 - 0.6))
 meas tran tcm when cmerr=0.01 cross=last
 let cm_us = (tcm - 5u) * 1e6
+
+* report the whole record as the bound when the last period is still outside the band
+meas tran cmerr_last max cmerr from=38.05u to=40u
+if cmerr_last > 0.01
+  echo "common mode still outside 10 mV in the last period"
+  let cm_us = 35
+end
 echo "cm_us = $&cm_us"
 meas tran cm1_end avg cm1 from=38u to=40u
 meas tran cm2_end avg cm2 from=38u to=40u

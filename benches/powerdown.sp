@@ -21,7 +21,7 @@ rpd pd_s pd 100
 vrst rst_s 0 {vdd}
 rrst rst_s rst 100
 
-xdut vdda vddd 0 inp inn vrefp vrefn vcm ibias clk pd rst bit modulator_rails
+xdut vdda vdda vddd 0 inp inn vrefp vrefn vcm ibias clk pd rst bit modulator_rails
 cbit bit 0 10f
 
 * 20 periods to settle, 20 periods averaged

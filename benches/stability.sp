@@ -23,23 +23,19 @@ xdsel dselb 0 0 vddl vddl dsel sky130_fd_sc_hd__inv_1
 xdac vddl 0 vrefp vrefn dsel dselb dacp dacn vg1n vg1p dac
 
 * input at the parked DAC level, trimmed at DC by a bench servo on x2
-* The shared sum node closes a DC loop of positive gain (o2 to o1 through OTA1's output resistance, back through R2),
-* which the quantizer holds in the modulator. Without the servo the operating point latches both integrators to the rails.
-* The servo integrates o2p - o2n into 1 F, so it is far below the 1 Hz and 10 Hz sweep starts.
-* Its correction is bounded to 25 mV a side with a small linear leak, so that the positive
-* DC loop has no railed solution for the operating point to find.
+* Both integrators are open at DC, so their offsets through the two OTAs in cascade would
+* rail integrator 2; the quantizer holds this in the modulator. The servo integrates
+* o2n - o2p into 1 F, far below the 1 Hz and 10 Hz sweep starts, and a positive input step
+* moves o2 up, so this closes a negative loop. Its correction is bounded to 25 mV a side.
 vinp0 inp0 0 0.43325
 vinn0 inn0 0 0.76675
-binp inps inp0 v = 0.025 * tanh(20 * v(servo)) + 1e-4 * v(servo)
-binn inns inn0 v = -0.025 * tanh(20 * v(servo)) - 1e-4 * v(servo)
+binp inps inp0 v = 0.025 * tanh(20 * v(servo))
+binn inns inn0 v = -0.025 * tanh(20 * v(servo))
 rinp inps inp 1k
 rinn inns inn 1k
-gservo 0 servo o2p o2n 1u
+gservo servo 0 o2p o2n 1u
 cservo servo 0 1
-
-* start the operating point near the balanced state, since the servo loop also has a
-* railed solution that the operating point found at ss_cold
-.nodeset v(servo)=0 v(o1p)=0.6 v(o1n)=0.6 v(o2p)=0.6 v(o2n)=0.6 v(vg1p)=0.6 v(vg1n)=0.6
+rservo servo 0 1g
 
 * first integrator, broken at the OTA outputs
 xcore1 vdd 0 ibias pd pdb vcm vg1p vg1n oc1p oc1n o1p o1n pbias integrator_core
@@ -88,6 +84,12 @@ xcmp4 vddl 0 gclk pd s4p s4n lat4p lat4n comparator
 
 .control
 set num_threads=1
+
+* start the operating point with gmin stepping
+* A first plain Newton attempt sent the summer's nodes far enough to overflow the kit's
+* voltage-dependent res_xhigh_po expression (one mismatch sample at ss_cold), which ngspice
+* reports as an error although gmin stepping then converges.
+option noopiter
 save all
 op
 print v(o1p) v(o1n) v(o2p) v(o2n) v(vg1p) v(vg1n) v(vg2p) v(sump) v(sumn) v(dacp) v(dacn) v(servo) v(a3p) v(a3n) v(a4p) v(a4n) v(pbias) v(cmctl2)
