@@ -200,7 +200,7 @@ let tmag = db(tcm2)
 let tph = 180 + 180 / pi * cph(tcm2)
 meas ac cm2_ugf_hz when tmag=0 fall=last
 meas ac cm2_pm_deg find tph at=cm2_ugf_hz
-echo "cmfb_pm_deg = $&cm2_pm_deg"
+echo "cmfb2_pm_deg = $&cm2_pm_deg"
 
 shell python3 $ROOT/benches/cpu_time.py
 .endc

@@ -100,3 +100,55 @@ pending list.
        against a run at the same corner that was never powered down; the bench fails when
        either is outside its band in its last period.
      - ``wakeup``.
+   * - 12
+     - The wake-up and stability benches read OTA1's current and the OTA's inner nets by
+       device and net names that an extracted netlist renumbers, so on the extracted core they
+       stopped with a missing vector.
+     - Blocks the wake-up and CMFB rows on the extracted layout
+     - Integrator 1's core has a supply branch of its own (``vddc`` of ``modulator_rails``),
+       and the benches read its current there and the output CM at the core's ports. Mirror
+       drops are printed from integrator 2, which stays a schematic.
+     - ``wakeup``, ``core_wakeup`` and ``stability`` on the extracted core in the
+       ``integrator_core`` and ``modulator`` configurations.
+   * - 13
+     - The CMFB steered 0.38 of the 0.95 uA bottom current, so the settled CM sat 5 to 6 mV
+       from vcm at ss_cold and up to 26 mV over mismatch samples, outside the wake-up band.
+       ``core_wakeup`` also passed a sample whose last period was 15.7 mV off.
+     - Blocks the wake-up row on some parts
+     - The CMFB steers the whole bottom sink, with 8/8 um fingers and lvt sense pairs.
+       ``core_wakeup`` reports the whole record when the CM is outside its band in the last
+       period.
+     - Rows ``cm_settled_1``, ``cm_settled_2`` at every corner and their ``_mismatch`` rows
+       over 10 samples at every corner (``stability``).
+   * - 14
+     - The stability bench's servo had a railed solution with the servo at +11 V, where the
+       loop has no crossing and the run is void.
+     - Voids the margin rows on some samples
+     - The servo's correction is bounded to 25 mV a side, and its sign, which was positive,
+       now closes a negative loop, so the balanced point is the only solution found.
+     - Rows ``servo_balanced_mismatch`` and ``cmfb_margin_mismatch`` at ss_cold over 10
+       samples.
+   * - 15
+     - No figure showed that the top and bottom mirrors keep their current with 100 mV across
+       them at ss_cold, where the stack has the least headroom.
+     - The specification's headroom rule unproven
+     - PMOS mirrors of 8/4 um fingers at 31 nA each. The bottom sink is steered by the CMFB,
+       since no NMOS device of the kit keeps 98 % at 100 mV and 0 C.
+     - ``mirror`` at ss_cold (rows ``top_mirror_compliance`` and
+       ``bottom_mirror_compliance``, the latter unmet and recorded out of reach);
+       ``stability`` prints both drops of OTA2 at every corner.
+   * - 16
+     - At ss_cold the re-timer's reset flop flipped on a rising clock edge in the tran run, so
+       the internal reset rose mid-record and the SNDR fell to 37.6 dB.
+     - Voids the transistor SNDR at ss_cold
+     - The flip was in the simulator only: one 2.1 ns step spanned the comparator's late
+       decision. The bench clock has a flat corner every 2 ns for 30 ns after each rise.
+     - Row ``reset_quiet`` on ``tran`` at every corner.
+   * - 17
+     - At ff_hot the transistor SNDR was 56.3 dB, against 63.1 dB at tt, which leaves no room
+       for the circuit noise under 55 dB.
+     - Blocks the SNDR row at ff_hot once noise is added
+     - The summer's sum nodes fed 0.47 of x2 back into x1 (and x1 into x2) through Rf1 and
+       Rf2. Crossed 4.54 Mohm branches between the integrator outputs cancel it, and C1 and C2
+       are 9 % larger, placing RC at 1.20 T/c.
+     - Row ``sndr_every_corner`` on ``tran`` (at least 58 dB) at every corner.

@@ -46,13 +46,12 @@ OTA1 offset sigma above its target
 ----------------------------------
 :Symptom: 1.14 mV sigma over 10 mismatch samples, where the kit's threshold mismatch
    coefficients predict 0.70 mV for the drawn gate areas.
-:Cause: not found. The 10 samples of the incremental bench on the final netlist, where the
-   offset is read from integrator 1 as a follower at the end of each run, give 0.62 mV, so
-   the two estimates disagree.
-:Fix: none yet; the item is on the pending list. The incremental bench prints each sample's
-   OTA1 offset beside its error.
-:Run: ``core_offset`` at tt with 10 samples, on the netlist before the CMFB was changed, and
-   ``incremental`` with 10 samples.
+:Cause: that figure came from a netlist with 64 um2 NMOS inputs and the earlier CMFB, and it
+   was not rerun there. The 10 samples of the incremental bench on a later netlist gave
+   0.62 mV, so the two estimates were of different circuits.
+:Fix: the NMOS inputs are now 32/4 um (128 um2). ``core_offset`` over its 10 samples at tt
+   gives a standard deviation of 0.50 mV (mean -0.42 mV, rms 0.63 mV) on the current netlist.
+:Run: ``signoff sim signoff/modulator.toml core_offset --corner tt --samples 10``.
 
 Direct-path step short of 0.95
 ------------------------------
@@ -160,24 +159,91 @@ NMOS mirror compliance at 100 mV
 --------------------------------
 :Symptom: a plain nfet_01v8 mirror unit at ss_cold carries only 96 to 97.5 % of its
    200 mV current when 100 mV is across it, for L from 2 to 16 um and currents from 30 to
-   500 nA. nfet_01v8_lvt gives 96.3 to 97.0 %. pfet_01v8 units reach 98.2 % at 32/4 um.
+   500 nA. nfet_01v8_lvt gives 96.3 to 97.0 % and nfet_g5v0d10v5 at most 94.6 %. pfet_01v8
+   fingers of 8/4 um reach 98.2 % at 31 nA.
 :Cause: subthreshold drain dependence that does not fall with channel length in the kit's
-   models, on top of the 1 - exp(-Vds/Ut) term.
-:Fix: none on the main branch yet. The branch ``corners-wip`` steers the whole bottom current
-   from the CMFB, so that the top mirror alone sets the OTA current, and builds the PMOS
-   mirrors from 32/4 um units.
+   models, on top of the 1 - exp(-Vds/Ut) term, which alone costs 1.4 % at 0 C.
+:Fix: the CMFB steers the whole bottom sink, so its current is set by the CM loop and its
+   compliance shows only as CM error (rows ``cm_settled_1`` and ``cm_settled_2``). The PMOS
+   mirrors are fingers of 8/4 um. The ``mirror`` bench gives 98.19 % for the top mirror and
+   97.36 % for the bottom sink at ss_cold. The row ``bottom_mirror_compliance`` stays unmet
+   with its three attempts recorded.
 :Run: single-device operating points of a diode and its mirror at ss_cold, outside
-   sign-off.
+   sign-off, and ``mirror`` at ss_cold.
 
 Railed solution of the bounded stability servo
 ----------------------------------------------
 :Symptom: with the servo's correction bounded to 25 mV a side and a 1 Gohm leak on its node,
    the stability bench at tt settled with the servo at its bound, integrator 2 railed
-   (1.78 V and 0.02 V) and no CMFB unity-gain crossing.
-:Cause: in the railed solution the servo's 25 mV drives integrator 1 by about 1 V, which
-   holds integrator 2 at its rails, so once the servo node has a leak this state is
-   self-consistent. The sign of the servo loop was inferred from that state, not analysed. Without the leak the saturated tanh left the
-   servo node singular.
-:Fix: on ``corners-wip`` the servo integrates again and the bound keeps a small linear term;
-   tt, ss_cold and ff_hot then balance. The 10 mismatch samples at ss_cold were not run.
-:Run: ``stability`` at tt, ss_cold and ff_hot on the branch ``corners-wip``.
+   (1.78 V and 0.02 V) and no CMFB unity-gain crossing. The current circuit, started
+   from that state, stayed there too.
+:Cause: the servo had the wrong sign. A positive step at the input moves o2 up through the two
+   inverting integrators, and the servo integrated o2p - o2n back into the input with a
+   positive sign, so the balanced point was an unstable equilibrium that the operating point
+   found only from its nodeset.
+:Fix: the servo integrates o2n - o2p. The bench then converges to the balanced point from a
+   railed start, from the balanced start and with no nodeset, so the nodeset was removed. The
+   rows ``servo_balanced_mismatch`` and ``cmfb_margin_mismatch`` hold it at ss_cold over 10
+   samples.
+:Run: ``stability`` at tt with nodesets at both railed states, outside sign-off, then
+   ``stability`` at every corner with its samples.
+
+CM error above half the wake-up band
+------------------------------------
+:Symptom: with the whole bottom sink steered, the settled output CM sat 3.9 to 6.0 mV above
+   vcm at the three corners.
+:Cause: the sink runs with 140 to 190 mV on its drain and its diode with about 0.45 V, and the
+   drain dependence of the kit's NMOS takes about 5 % of its current. The CM loop's
+   transconductance is close to I/(2 n Ut) of the sink current whatever the CMFB's own current,
+   so such an error moves the CM by about 5 % of 73 mV.
+:Fix: a bleed device taking half the sense current out of cmctl raised the loop gain three
+   times and cut the error to 1.7 mV, but the CMFB phase margin fell to 14 to 25 deg, so it was
+   removed. The sink and the CMFB diodes are now 8/8 um fingers, the sense drains go into a
+   twin of the control diode, the sense pairs are lvt so the tails keep their headroom at
+   ss_cold, and the NMOS inputs are wider, which lifts the sink's drain by about 20 mV. The
+   error is now 1.9 to 2.6 mV, and at most 4.81 mV over the 10 samples at every corner.
+:Run: ``stability`` at tt, ss_cold and ff_hot after each step, then with its samples.
+
+Wake-up slowed by the mirror gates
+----------------------------------
+:Symptom: ``core_wakeup`` gave 18.1 us at tt for the core current to settle within 2 %.
+:Cause: the 8/4 um PMOS fingers put about 7 pF on pbias across both integrators, and the
+   0.5 uA reference branch slews it from vdd at about 0.07 V/us.
+:Fix: a PMOS kick pulling pbias down gave 10.4 us at tt but stopped near its threshold at
+   ss_cold (20.8 us there). The kick is now an NMOS driven by an inverter. A replica PMOS of
+   two fingers against a 31 nA sink holds the inverter's input low until the mirrors carry
+   their current, and the kick is open in power-down. ``core_wakeup`` gives 5.2 to 5.5 us
+   for the current and 2.5 to 2.7 us for the CM.
+:Run: ``core_wakeup`` at tt, ss_cold and ff_hot.
+
+Supply-current ringing in the wake-up benches
+---------------------------------------------
+:Symptom: the core current of ``core_wakeup`` at ss_cold alternated by 3.5 % from one 10 ns
+   step to the next, long after settling, so the 2 % band was left at 25.8 us.
+:Cause: the trapezoidal rule rings on the current of a supply branch loaded by large gate
+   capacitance. The node voltages were steady.
+:Fix: both wake-up benches read the core current through a 50 ns RC filter, which only delays
+   the settling they report.
+:Run: ``core_wakeup`` at ss_cold with the core current and pbias written out.
+
+Summer false state at ss_cold
+-----------------------------
+:Symptom: ``core_wakeup`` at ss_cold started with both integrator outputs at 3.3 V and
+   2.9 mA in the core, and one tran run at tt started with the sum node at 1.6 kV.
+:Cause: the operating point found a false solution with the sum nodes near -14 kV, where the
+   kit's res_xhigh_po becomes a negative resistance. The crossed branches added to the summer
+   made this solution reachable.
+:Fix: a nodeset of the sum nodes at 0.6 V inside the summer.
+:Run: ``core_wakeup`` at ss_cold and its operating point, outside sign-off.
+
+Kit resistor overflow in one mismatch sample
+--------------------------------------------
+:Symptom: the stability bench's sample 10 at ss_cold was voided by ``4.71885e+177, 2 out of
+   range for ^``, printed before each analysis, although the operating point was balanced.
+:Cause: ngspice's first plain Newton attempt moved the summer's nodes so far that the kit's
+   voltage-dependent res_xhigh_po expression overflowed. Gmin stepping then converged. Runs
+   without the sign-off's start-up file (ngspice's own compatibility mode) gave a different,
+   railed result for the same sample, so scratch runs must use that file.
+:Fix: the stability bench starts each operating point with gmin stepping (``option
+   noopiter``).
+:Run: the sample's deck rerun with the sign-off's start-up file, outside sign-off.
