@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/modulator.toml
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl tran test pytest signoff layout layout-picture clean
+.PHONY: all venv rtl tran test pytest signoff layout layout-picture crossings clean
 
 all: tran
 
@@ -50,6 +50,28 @@ signoff: venv rtl layout
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# outside-CI crossings of supply, temperature and passives, two runs at a time
+CROSSING_CONFIG := crossings/crossings.toml
+CROSSING_CORNERS := ff_hot_low_vdd ss_cold_high_vdd ss_cold_low_rc ff_hot_high_rc
+CROSSING_BENCHES := incremental stability comparator summer retimer wakeup
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)_$(corner).log))
+
+crossings: venv rtl layout
+	rm -f $(CROSSING_LOGS)
+	$(MAKE) --no-print-directory -j2 $(CROSSING_LOGS)
+	$(VENV)/bin/python crossings/report.py $(CROSSING_CONFIG) $(CROSSING_LOGS)
+
+# A run that fails still leaves its log, ending in its exit status, so the report can name it.
+build/crossings/%.log:
+	@mkdir -p $(dir $@)
+	@stem=$*; bench=$${stem%%_*}; corner=$${stem#*_}; \
+	command="signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 --out build/crossings/$*"; \
+	echo "crossings: $$bench at $$corner started"; \
+	{ echo "$$command"; $$command; echo "exit status $$?"; } >$@.part 2>&1; \
+	mv $@.part $@; \
+	echo "crossings: $$bench at $$corner done"; \
+	grep -E "^(row |exit status)" $@ | sed "s/^/  $$bench $$corner: /"
 
 test: pytest signoff
 

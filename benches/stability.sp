@@ -85,11 +85,6 @@ xcmp4 vddl 0 gclk pd s4p s4n lat4p lat4n comparator
 .control
 set num_threads=1
 
-* start the operating point with gmin stepping
-* A first plain Newton attempt sent the summer's nodes far enough to overflow the kit's
-* voltage-dependent res_xhigh_po expression (one mismatch sample at ss_cold), which ngspice
-* reports as an error although gmin stepping then converges.
-option noopiter
 save all
 op
 print v(o1p) v(o1n) v(o2p) v(o2n) v(vg1p) v(vg1n) v(vg2p) v(sump) v(sumn) v(dacp) v(dacn) v(servo) v(a3p) v(a3n) v(a4p) v(a4n) v(pbias) v(cmctl2)

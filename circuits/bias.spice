@@ -14,11 +14,11 @@ xpref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=4 nf=16 ad=37.1 as=37.
 * more than the sink's current, which then flips the inverter and turns the kick off.
 xreplica kickon pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 ; 2 fingers of 8/4, 62 nA when settled
 xsink kickon ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 31 nA, half the replica's settled current
-xkickclamp kickon pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; kick armed at wake-up
+xkickclamp kickon pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; kick armed at wake-up
 xinvp kickgate kickon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinvn kickgate kickon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvn kickgate kickon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkick pbias kickgate kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 10 uA, slews 7 pF in well under 1 us
-xkickpd kick pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; open in power-down
+xkickpd kick pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; open in power-down
 
 * power-down clamps
 xpdn ibias pd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; sinks ibias in power-down

@@ -91,10 +91,11 @@ xrxn0 x1n xn1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=308.2
 xrxn1 xn1 x2p vss sky130_fd_pr__res_xhigh_po w=0.35 l=308.2
 xcxn x1n x2p sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58
 
-* start the operating point near the common mode
-* The kit's res_xhigh_po turns into a negative resistance at a few hundred volts a segment,
-* and an operating point at ss_cold found a false state with the sum nodes near -14 kV.
-.nodeset v(sump)=0.6 v(sumn)=0.6
+* antenna diodes on the comparator gates
+* They also bound the sum nodes between -0.7 V and their 12.7 V breakdown, which keeps the
+* operating point out of the false states of the kit's res_xhigh_po at kilovolts.
+xdnp vss sump sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2 ; reverse-biased in operation
+xdnn vss sumn sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
 
 * wire loads (estimates)
 cwsump sump vss 5f

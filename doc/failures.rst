@@ -201,7 +201,11 @@ CM error above half the wake-up band
    removed. The sink and the CMFB diodes are now 8/8 um fingers, the sense drains go into a
    twin of the control diode, the sense pairs are lvt so the tails keep their headroom at
    ss_cold, and the NMOS inputs are wider, which lifts the sink's drain by about 20 mV. The
-   error is now 1.9 to 2.6 mV, and at most 4.81 mV over the 10 samples at every corner.
+   nominal error is now 1.6 to 2.7 mV. Over the 10 samples it stays within 4.71 mV for
+   integrator 2 (schematic) but reaches 5.71 mV at tt and 5.86 mV at ss_cold for integrator 1
+   (extracted core, 2 and 3 samples outside 5 mV), so ``cm_settled_1_mismatch`` is pending.
+   Trimming the diodes to L = 8.3 um, to cancel the sink's 3.6 % shortfall, was stopped by the
+   layout, which draws the sink and both diodes from one unit finger.
 :Run: ``stability`` at tt, ss_cold and ff_hot after each step, then with its samples.
 
 Wake-up slowed by the mirror gates
@@ -226,24 +230,40 @@ Supply-current ringing in the wake-up benches
    the settling they report.
 :Run: ``core_wakeup`` at ss_cold with the core current and pbias written out.
 
-Summer false state at ss_cold
------------------------------
+False operating points of the summer
+------------------------------------
 :Symptom: ``core_wakeup`` at ss_cold started with both integrator outputs at 3.3 V and
-   2.9 mA in the core, and one tran run at tt started with the sum node at 1.6 kV.
-:Cause: the operating point found a false solution with the sum nodes near -14 kV, where the
-   kit's res_xhigh_po becomes a negative resistance. The crossed branches added to the summer
-   made this solution reachable.
-:Fix: a nodeset of the sum nodes at 0.6 V inside the summer.
-:Run: ``core_wakeup`` at ss_cold and its operating point, outside sign-off.
+   2.9 mA in the core. Tran runs at tt and ss_cold and the incremental run at tt started with
+   the sum nodes between -13.6 kV and +1.6 kV, and the incremental conversion read -1 FS.
+   Stability samples at every corner gave railed outputs, void margins or an overflow
+   (``4.71885e+177, 2 out of range for ^``) in the kit's resistor expression.
+:Cause: the kit's res_xhigh_po is a voltage-dependent resistor that turns negative at a few
+   hundred volts a segment, so the summer has DC solutions with its sum nodes at kilovolts.
+   The crossed branches made them easier to reach, since they close a loop of resistors only.
+   A nodeset of the sum nodes, starting with gmin stepping, and source stepping each helped on
+   some runs and failed on others. Source stepping, for one, found the balanced point for one
+   analysis and a false one for the next in the same deck.
+:Fix: an N+ antenna diode (pw2nd, 0.25 um2) from each sum node to vss bounds the node between
+   -0.7 V and its 12.7 V breakdown, where no segment can reach its negative region. A P+ diode
+   to vdd was also tried. It moved the sum nodes by 26 mV with only picoamperes through it,
+   most likely a numerical error from its 0.6 nohm series resistance at a megohm node, so it
+   was removed. All three tran runs, the incremental run and the 30 stability samples then
+   started from balanced operating points.
+:Run: the operating points of the tran, incremental and stability decks at tt, ss_cold and
+   ff_hot, outside sign-off, then ``stability`` at every corner with its samples. Scratch runs
+   must use the sign-off's start-up file: without its compatibility mode the same sample gave
+   a different, railed result.
 
-Kit resistor overflow in one mismatch sample
---------------------------------------------
-:Symptom: the stability bench's sample 10 at ss_cold was voided by ``4.71885e+177, 2 out of
-   range for ^``, printed before each analysis, although the operating point was balanced.
-:Cause: ngspice's first plain Newton attempt moved the summer's nodes so far that the kit's
-   voltage-dependent res_xhigh_po expression overflowed. Gmin stepping then converged. Runs
-   without the sign-off's start-up file (ngspice's own compatibility mode) gave a different,
-   railed result for the same sample, so scratch runs must use that file.
-:Fix: the stability bench starts each operating point with gmin stepping (``option
-   noopiter``).
-:Run: the sample's deck rerun with the sign-off's start-up file, outside sign-off.
+Integrator 1 above the supply after the start-up kick
+-----------------------------------------------------
+:Symptom: the incremental run at tt read -0.004 FS for +0.2 FS. Its operating point in
+   power-down had integrator 1's outputs at 3.6 V, its virtual grounds at 2.64 V and the sum
+   nodes clamped at -0.93 V, on a 1.8 V supply, and the loop never left that state.
+:Cause: the 0.42/0.15 um NMOS of the kit fall in a bin with a negative DIBL coefficient
+   (ngspice warns ``Eta0 ... is negative``). The start-up kick added three of them (its
+   clamp, its inverter and its power-down switch) beside the CMFB's clamp, and with all four at
+   L = 0.5 um the same deck found the balanced point.
+:Fix: those four devices are 0.42/0.5 um. The kick and the clamps only switch, so their
+   length costs nothing.
+:Run: the operating point of the incremental deck at tt on the extracted core, with the four
+   lengths changed in a copy of its netlist, outside sign-off.

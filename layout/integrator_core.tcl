@@ -6,11 +6,11 @@ set device(xnref) {nfet_01v8 32 4 4}
 set device(xpref) {pfet_01v8 128 4 16}
 set device(xreplica) {pfet_01v8 16 4 2}
 set device(xsink) {nfet_01v8 2 4 1}
-set device(xkickclamp) {nfet_01v8 0.42 0.15 1}
+set device(xkickclamp) {nfet_01v8 0.42 0.5 1}
 set device(xinvp) {pfet_01v8 0.42 0.15 1}
-set device(xinvn) {nfet_01v8 0.42 0.15 1}
+set device(xinvn) {nfet_01v8 0.42 0.5 1}
 set device(xkick) {nfet_01v8 0.42 1 1}
-set device(xkickpd) {nfet_01v8 0.42 0.15 1}
+set device(xkickpd) {nfet_01v8 0.42 0.5 1}
 set device(xpdn) {nfet_01v8 0.84 0.15 1}
 set device(xpdp) {pfet_01v8 0.84 0.15 1}
 set device(xtop) {pfet_01v8 256 4 32}
@@ -27,7 +27,7 @@ set device(xsb) {pfet_01v8_lvt 24 2 2}
 set device(xrb) {pfet_01v8_lvt 24 2 2}
 set device(xds) {nfet_01v8 16 8 2}
 set device(xd) {nfet_01v8 16 8 2}
-set device(xpd) {nfet_01v8 0.42 0.15 1}
+set device(xpd) {nfet_01v8 0.42 0.5 1}
 
 # drain and gate of each mirror device
 array set drain {
