@@ -7,8 +7,8 @@ incremental mode (256-cycle conversions from reset, decimated by a second-order 
 integrators), and has a power-down pin with a defined wake-up.
 
 Both integrators are active-RC stages on a fully differential inverter OTA: nfet_01v8_lvt and
-pfet_01v8 inverters in weak inversion between a top PMOS mirror and a bottom NMOS mirror, each
-with a continuous-time CMFB that senses the outputs on gates. The loop is CIFF. A passive
+pfet_01v8 inverters in weak inversion between a top PMOS mirror and a bottom NMOS sink, each
+with a continuous-time CMFB that senses the outputs on gates and sets the whole sink current. The loop is CIFF. A passive
 resistor network with MIM shunt capacitors sums both integrators and a direct DAC path at the
 input of a StrongARM comparator. The comparator is strobed on the rising clock edge and its
 decision is re-timed on the falling edge, so the resistive NRZ DAC switches half a period
@@ -32,27 +32,32 @@ after sampling, and the direct path compensates that excess loop delay.
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet. Each was made by
-the bench named in the last column, in one whole run of `signoff run signoff/modulator.toml`
-on a clean clone, which ended SIGNOFF OPEN. Devices are silent in a transient,
-so the transistor SNDR holds quantization and distortion, not circuit noise. The model rows
-are not built yet.
+Integrator 1's core (its OTA, CMFB and bias) is drawn and every bench that holds it simulates
+its extracted layout (capacitance only). The other blocks are simulated from their
+schematics. Each figure below was made by the bench named in the last column with
+`signoff sim signoff/modulator.toml BENCH --corner CORNER` on the netlists of this revision,
+and `make test` repeats all of them. Devices are silent in a transient, so the transistor
+SNDR holds quantization and distortion, not circuit noise. The model rows are not built yet.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Run (bench) |
 |---|---|---|---|---|---|---|
-| SNDR, transistors | -5 dBFS, 1 kHz, 2048 periods | 63.08 dB | | | at least 55 dB | tran |
-| Signal level | same run | -4.97 dBFS | | | | tran |
-| Power | 1.8 V, vdd times supply, ibias and reference currents | 7.21 uW | | | at most 40 uW | tran |
-| Incremental error | +0.2 FS, 256 periods, from power-down | 0.093 % FS | 0.142 % FS | 0.132 % FS | at most 2 % FS | incremental |
-| Incremental error, mismatch | 10 fixed-seed samples at tt, worst | 0.97 % FS | | | at most 2 % FS | incremental |
-| OTA1 offset, mismatch | same 10 samples, largest and sigma | 1.70 mV, 0.62 mV | | | sigma target 0.7 mV | incremental |
-| Wake-up | supply ramp with pd high; pd asserted while running | 3.9 us, 3.2 us | 3.9 us, 3.2 us | 3.9 us, 3.2 us | at most 20 us | wakeup |
-| Power-down current | clock running, analog and macro logic | | | 5.1 nA (4.6 + 0.5) | at most 200 nA | powerdown |
-| CMFB phase margin | integrator 1, integrator 2 | 129 deg, 99 deg | 128 deg, 101 deg | 131 deg, 98 deg | at least 55 deg | stability |
-| Differential loop phase margin | integrator 1, integrator 2, each loaded by its next stage | 98 deg, 97 deg | 99 deg, 97 deg | 98 deg, 96 deg | at least 55 deg | stability |
-| Loaded DC gain | OTA1, OTA2 | 31.3 dB, 35.9 dB | 31.8 dB, 36.6 dB | 30.3 dB, 34.8 dB | target 30 dB | stability |
-| Direct-path step at T/2 | over its final value, kickback included | 1.005 | 1.011 | 1.000 | at least 0.95 | summer |
-| DAC edge | after the falling clock edge at the pin | 2.1 ns | 3.7 ns | 1.5 ns | at most 5 ns | summer |
+| SNDR, transistors | -5 dBFS, 1 kHz, 2048 periods | 70.96 dB | | 63.78 dB | at least 55 dB at tt, project row 58 dB at every corner | tran |
+| Internal reset peak | same run, rst pin low | 37 uV | | 48 uV | at most 0.1 V (project row) | tran |
+| Power | vdd times supply, ibias and reference currents | 8.25 uW | | 9.32 uW | at most 40 uW at tt | tran |
+| Incremental error | +0.2 FS, 256 periods, from power-down | 0.011 % FS | | | at most 2 % FS | incremental |
+| Wake-up | supply ramp with pd high; pd asserted while running | 6.35 us | 6.59 us | 6.35 us | at most 20 us | wakeup |
+| Core wake-up | core current within 2 %, output CM within 10 mV | 5.35 us, 2.40 us | 5.55 us, 2.41 us | 5.37 us, 2.32 us | | core_wakeup |
+| Power-down current | clock running, analog and macro logic | | | 5.3 nA (4.7 + 0.5) | at most 200 nA at ff_hot | powerdown |
+| CMFB phase margin | integrator 1 (extracted), integrator 2 | 90.6 deg, 69.8 deg | 92.9 deg, 79.5 deg | 90.3 deg, 65.6 deg | at least 55 deg | stability |
+| Differential loop phase margin | both integrators, each loaded by its next stage | 90.9 deg or more | 90.8 deg or more | 91.7 deg or more | at least 55 deg | stability |
+| Settled output CM against vcm | integrator 1, integrator 2 | 2.59 mV, 2.56 mV | 2.69 mV, 2.27 mV | 1.62 mV, 1.90 mV | at most 5 mV (project row) | stability |
+| Settled output CM, mismatch | 10 samples, worst of integrator 1, integrator 2 | 5.71 mV, 4.71 mV | 5.86 mV, 4.58 mV | 4.68 mV, 3.93 mV | at most 5 mV (project row, pending) | stability |
+| Mirror drops | OTA2 top, bottom | 386 mV, 191 mV | 135 mV, 158 mV | 669 mV, 233 mV | | stability |
+| Mirror compliance | current at 100 mV over current at 200 mV, top, bottom | | 98.19 %, 97.36 % | | at least 98 % (project rows, bottom out of reach) | mirror |
+| Loaded DC gain | OTA1, OTA2 | 28.8 dB, 31.9 dB | 29.7 dB, 32.9 dB | 27.5 dB, 30.6 dB | target 30 dB | stability |
+| OTA1 offset, mismatch | 10 samples at tt, standard deviation | 0.36 mV | | | target 0.7 mV | core_offset |
+| Direct-path step at T/2 | over its final value, kickback included | 1.004 | 1.010 | 1.000 | at least 0.95 | summer |
+| DAC edge | after the falling clock edge at the pin | 2.3 ns | 3.9 ns | 1.6 ns | at most 5 ns | summer |
 | Comparator decision | 100 uV input | 1.8 ns | 20.0 ns | 0.8 ns | at most 400 ns | comparator |
 | SNDR, model | every corner | | | | at least 55 dB | not built yet |
 | Model against transistors | +0.2 FS conversion | | | | at most 0.5 % FS | not built yet |
@@ -60,9 +65,16 @@ are not built yet.
 Corners: tt is typical at 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high
 resistors and capacitors, ff_hot is ff at 1.98 V and 70 C with low resistors and capacitors.
 The rows of the specification that are not met or not built yet are listed, with their
-reasons, in `signoff/pending`, which continuous integration prints.
+reasons, in `signoff/pending`, which continuous integration prints. The four corner crossings
+that CI does not run are in `doc/crossings.rst` (`make crossings`).
 
 ![Spectrum of the transistor-level bitstream at tt](doc/psd_tt.png)
+
+The drawn core of integrator 1 is 87.5 um by 93.2 um (8157 um2). It passes the kit's KLayout
+DRC deck, Magic's DRC and LVS, and its CMFB margin row on the extracted netlist, in
+`signoff run signoff/integrator_core.toml`, which ended SIGNOFF PASS.
+
+![Layout of integrator 1's core](doc/integrator_core.png)
 
 ## Quick start
 
@@ -110,17 +122,17 @@ in every figure is the 0.3335 V differential peak, so 1 % FS is 3.335 mV.
 Hold pd low, run the clock and release rst. The bit stream then carries the input in its
 average: bit 1 selects the DAC level +FS and bit 0 the level -FS. The loop filter is mapped
 from the NTF (1 - z^-1)^2 with NRZ pulses delayed by half a period, with c1 = 0.3, c2 = 0.5,
-d1 = d2 = 6.67 and d0 = 0.875, and each RC placed at 1.10 times T/c.
+d1 = d2 = 6.67 and d0 = 0.875, and each RC placed at 1.20 times T/c.
 
 | Block | File | Contents |
 |---|---|---|
-| ota | `circuits/ota.spice` | two inverters between shared top and bottom mirrors, CM control input |
-| cmfb | `circuits/cmfb.spice` | one PMOS pair for each output against vcm, steering part of the bottom mirror |
-| bias | `circuits/bias.spice` | ibias diode, mirror gate lines, power-down clamps |
-| integrator_core | `circuits/integrator_core.spice` | ota, cmfb and bias of integrator 1 (the cell to be drawn) |
+| ota | `circuits/ota.spice` | two inverters between a shared top mirror and a bottom sink that the CMFB drives |
+| cmfb | `circuits/cmfb.spice` | one lvt PMOS pair for each output against vcm, setting the bottom sink |
+| bias | `circuits/bias.spice` | ibias diode, PMOS gate line, start-up kick, power-down clamps |
+| integrator_core | `circuits/integrator_core.spice` | ota, cmfb and bias of integrator 1, drawn by `layout/integrator_core.tcl` (`make layout`) |
 | integrator1, integrator2 | `circuits/integrator.spice` | R in 10 segments, C and reset transmission gates around each core |
 | dac | `circuits/dac.spice` | lvt transmission gates from vrefp and vrefn, Rdac in 10 segments |
-| summer | `circuits/summer.spice` | Rf1, Rf2 and R0 in res_xhigh_po, 10 segments each, MIM shunt capacitors |
+| summer | `circuits/summer.spice` | Rf1, Rf2 and R0 in res_xhigh_po, 10 segments each, MIM shunt capacitors, crossed branches that cancel the sum node's feedback into the integrators, antenna diodes |
 | comparator | `circuits/comparator.spice` | PMOS-input StrongARM, SR latch cleared by pd, clock buffer |
 | retimer | `circuits/retimer.spice` | clock gate, falling-edge flip-flops for bit and reset, DAC drivers (kit cells) |
 | modulator | `circuits/modulator.spice` | top level with the ports above |
@@ -154,8 +166,12 @@ reset high, the bit low and the comparator's latch clear, asynchronously, so the
 defined after a supply ramp without any clock edge. The internal reset is released only at a
 falling clock edge after pd has fallen, and the integrators come up as followers.
 
-The wake-up figure is the later of two times after pd falls: the OTA1 supply current within
-2 % of a run at the same corner that was never powered down, and both integrators' output CM,
+When pd falls, an NMOS kick pulls the PMOS gate line down until a replica of the mirror
+carries its current, so the 7 pF of mirror gates across both integrators settles in about
+5 us instead of 13 us.
+
+The wake-up figure is the later of two times after pd falls: the supply current of
+integrator 1's core, which has its own supply branch inside the macro, within 2 % of a run at the same corner that was never powered down, and both integrators' output CM,
 averaged over each clock period, within 10 mV of vcm. A bench whose last period is outside
 either band fails.
 
