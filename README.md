@@ -94,6 +94,8 @@ make test    # the tests: pytest, then signoff run on every configuration in sig
 | `signoff` | the project's sign-off command, which runs every bench at every corner and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. |
 | ngspice 45 with XSPICE d_cosim | every simulation; the controller runs inside it through Icarus |
 | Icarus Verilog (iverilog) | builds the incremental controller for d_cosim |
+| Magic | draws integrator 1's core from the kit's device generators (`make layout`) |
+| KLayout with its Python module | renders the layout picture (`make layout-picture`); signoff runs the kit's DRC deck in it |
 | SKY130 PDK (sky130A) under `$PDK_ROOT` | device models and standard cells |
 | Python 3.11 | measurement code; numpy, scipy, matplotlib and pytest are pinned in `requirements.txt` and installed into `build/venv` by make |
 
