@@ -267,3 +267,15 @@ Integrator 1 above the supply after the start-up kick
    length costs nothing.
 :Run: the operating point of the incremental deck at tt on the extracted core, with the four
    lengths changed in a copy of its netlist, outside sign-off.
+
+False operating points that remain
+----------------------------------
+:Symptom: in the whole CI run on commit 3f95098, tran at tt started with one sum node at
+   11.75 V and integrator 1's virtual ground at 2.39 V on a 1.8 V supply (1.36 dB, 4.5 mW),
+   and incremental samples 4 and 10 at tt started with that virtual ground at 2.52 V and
+   1.44 V (120 % FS). The crossing ss_cold_high_vdd gave the same kind of state.
+:Cause: not found. The states need a node above the supply to be fed, and the antenna diodes
+   and the 0.5 um clamps removed only some of them. Short-channel NMOS with a negative DIBL
+   coefficient and the voltage-dependent res_xhigh_po of the summer are the suspects.
+:Fix: none yet. The affected rows are on the pending list.
+:Run: the operating points printed in the run logs of that CI run.
