@@ -62,6 +62,12 @@ SNDR holds quantization and distortion, not circuit noise. The model rows are no
 | SNDR, model | every corner | | | | at least 55 dB | not built yet |
 | Model against transistors | +0.2 FS conversion | | | | at most 0.5 % FS | not built yet |
 
+The tran figures at tt and ff_hot come from the revision before the switching NMOS of the
+start-up kick went to 0.5 um; the ss_cold run timed out under load. In the last whole CI run,
+on the next revision, tran at tt and incremental samples 4 and 10 started from false operating
+points, with integrator 1's virtual ground above the supply, and missed their rows (1.36 dB,
+4.5 mW, 120 % FS). Those rows are pending until the cause is found.
+
 Corners: tt is typical at 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high
 resistors and capacitors, ff_hot is ff at 1.98 V and 70 C with low resistors and capacitors.
 The rows of the specification that are not met or not built yet are listed, with their
