@@ -1,7 +1,11 @@
 * Integrator core wake-up from power-down
 
+* power-up: every source starts at zero and reaches its value at tpower, so the operating
+* point is all zero (see the bench fixture)
+.param tpower = 0.4u
+
 * supplies and references
-vsupply vdd 0 {vdd}
+vsupply vdd 0 pwl(0 0 {tpower} {vdd})
 vcore vdd vddc 0
 
 * filter the core current over 50 ns
@@ -10,18 +14,18 @@ vcore vdd vddc 0
 hcore icore_raw 0 vcore 1
 rcore icore_raw icore_f 1k
 ccore icore_f 0 50p
-vlogic vddl 0 {vdd}
-vref vcmsrc 0 0.6
+vlogic vddl 0 pwl(0 0 {tpower} {vdd})
+vref vcmsrc 0 pwl(0 0 {tpower} 0.6)
 rvcm vcmsrc vcm 1k
-vbench vbench 0 {vdd}
-ibench vbench ibias 500n
-vrefpsrc vrefpsrc 0 0.76675
+vbench vbench 0 pwl(0 0 {tpower} {vdd})
+ibench vbench ibias pwl(0 0 {tpower} 500n)
+vrefpsrc vrefpsrc 0 pwl(0 0 {tpower} 0.76675)
 rrefp vrefpsrc vrefp 50
-vrefnsrc vrefnsrc 0 0.43325
+vrefnsrc vrefnsrc 0 pwl(0 0 {tpower} 0.43325)
 rrefn vrefnsrc vrefn 50
 
 * power-down falls at 5 us, reset held, both through kit inverters
-vpdin pdin 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
+vpdin pdin 0 pwl(0 0 {tpower} {vdd} 5u {vdd} 5.005u 0)
 xpd1 pdin 0 0 vddl vddl pdb sky130_fd_sc_hd__inv_1
 xpd2 pdb 0 0 vddl vddl pd sky130_fd_sc_hd__inv_1
 vrstin rstin 0 0

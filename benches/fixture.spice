@@ -4,17 +4,25 @@
 .param vcm_ref = 0.6
 .param fs_peak = 0.3335
 
+* power-up: every bench source starts at zero and reaches its value at tpower
+* At zero supply the only operating point is all nodes at zero, and the transient then
+* powers the macro up as a user does. Solved at full supply, the operating point had false
+* solutions: a chain of res_xhigh_po segments in the summer held its inner nodes at +-1 kV
+* (see the summer). The summer now has no such chain; the start from zero stays, as no
+* other false solution can be ruled out for an operating point at full supply.
+.param tpower = 0.4u
+
 * bench references, 50 ohm output impedance
-vvcm vcm_s 0 {vcm_ref}
+vvcm vcm_s 0 pwl(0 0 {tpower} {vcm_ref})
 rvcm vcm_s vcm 50
-vvrefp vrefp_s 0 {vcm_ref + fs_peak/2}
+vvrefp vrefp_s 0 pwl(0 0 {tpower} {vcm_ref + fs_peak/2})
 rvrefp vrefp_s vrefp 50
-vvrefn vrefn_s 0 {vcm_ref - fs_peak/2}
+vvrefn vrefn_s 0 pwl(0 0 {tpower} {vcm_ref - fs_peak/2})
 rvrefn vrefn_s vrefn 50
 
 * bias current from its own bench rail
-vibsup ibsup 0 {vdd}
-iibias ibsup ibias 500n
+vibsup ibsup 0 pwl(0 0 {tpower} {vdd})
+iibias ibsup ibias pwl(0 0 {tpower} 500n)
 ribias ibsup ibias 1g
 
 * clock, 50% duty at mid-swing, 5 ns edges, 100 ohm source, first rise at clock_delay + T/4

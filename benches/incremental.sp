@@ -7,17 +7,17 @@ Incremental conversion of +0.2 FS from power-down, controller in d_cosim
 .param clock_delay = 0
 .include benches/fixture.spice
 
-* supply
-vvdd vdd 0 {vdd}
+* supply, from zero at power-up (see the fixture)
+vvdd vdd 0 pwl(0 0 {tpower} {vdd})
 
 * +0.2 FS until 540 us, then zero for the offset read-out, 1 kohm source per side
-vinp inp_s 0 pwl(0 {vcm_ref + 0.1*fs_peak} 540u {vcm_ref + 0.1*fs_peak} 540.005u {vcm_ref})
-vinn inn_s 0 pwl(0 {vcm_ref - 0.1*fs_peak} 540u {vcm_ref - 0.1*fs_peak} 540.005u {vcm_ref})
+vinp inp_s 0 pwl(0 0 {tpower} {vcm_ref + 0.1*fs_peak} 540u {vcm_ref + 0.1*fs_peak} 540.005u {vcm_ref})
+vinn inn_s 0 pwl(0 0 {tpower} {vcm_ref - 0.1*fs_peak} 540u {vcm_ref - 0.1*fs_peak} 540.005u {vcm_ref})
 rinp inp_s inp 1k
 rinn inn_s inn 1k
 
 * power-down until 10 us; one conversion requested as pd falls
-vpd pd_s 0 pwl(0 {vdd} 10u {vdd} 10.005u 0)
+vpd pd_s 0 pwl(0 0 {tpower} {vdd} 10u {vdd} 10.005u 0)
 rpd pd_s pd 100
 vreset reset_s 0 pwl(0 0 0.5u 0 0.505u {vdd})
 rreset reset_s reset_pin 100

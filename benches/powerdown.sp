@@ -7,18 +7,18 @@ Modulator power-down current, clock running
 .param clock_delay = 0
 .include benches/fixture.spice
 
-* split supply: analog and macro logic branches
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vdd}
+* split supply: analog and macro logic branches, from zero at power-up (see the fixture)
+vvdda vdda 0 pwl(0 0 {tpower} {vdd})
+vvddd vddd 0 pwl(0 0 {tpower} {vdd})
 
 * inputs at common mode, 1 kohm source per side
 rinp vcm inp 1k
 rinn vcm inn 1k
 
 * power-down and reset held high
-vpd pd_s 0 {vdd}
+vpd pd_s 0 pwl(0 0 {tpower} {vdd})
 rpd pd_s pd 100
-vrst rst_s 0 {vdd}
+vrst rst_s 0 pwl(0 0 {tpower} {vdd})
 rrst rst_s rst 100
 
 xdut vdda vdda vddd 0 inp inn vrefp vrefn vcm ibias clk pd rst bit modulator_rails

@@ -2,23 +2,27 @@ Summer direct-path step and DAC timing
 .include circuits/comparator.spice
 .include circuits/retimer.spice
 
+* power-up: every source starts at zero and reaches its value at tpower, so the operating
+* point is all zero (see the bench fixture)
+.param tpower = 0.4u
+
 * supplies and references
-vsupply vdd 0 {vdd}
-vcm cm 0 0.6
-vrefp refp 0 0.76675
-vrefn refn 0 0.43325
+vsupply vdd 0 pwl(0 0 {tpower} {vdd})
+vcm cm 0 pwl(0 0 {tpower} 0.6)
+vrefp refp 0 pwl(0 0 {tpower} 0.76675)
+vrefn refn 0 pwl(0 0 {tpower} 0.43325)
 
 * clock and control pins through 100 ohm
 vclk clksrc 0 pulse(0 {vdd} 0.5u 5n 5n 971.5625n 1.953125u)
 rclk clksrc clk 100
-vpd pdsrc 0 pwl(0 {vdd} 3.0u {vdd} 3.005u 0)
+vpd pdsrc 0 pwl(0 0 {tpower} {vdd} 3.0u {vdd} 3.005u 0)
 rpd pdsrc pd 100
 vrst rst 0 0
 
 * integrator outputs held by bench sources through 10 kohm
 * x1 carries +0.15 V so the comparator keeps deciding 1 against the direct path, and bit makes a single step.
-vx1p x1psrc 0 0.675
-vx1n x1nsrc 0 0.525
+vx1p x1psrc 0 pwl(0 0 {tpower} 0.675)
+vx1n x1nsrc 0 pwl(0 0 {tpower} 0.525)
 rx1p x1psrc x1p 10k
 rx1n x1nsrc x1n 10k
 rx2p cm x2p 10k
@@ -39,15 +43,12 @@ clrstib rstib 0 10f
 clpdi pdi 0 10f
 clpdib pdib 0 10f
 
-* res_xhigh_po can give the sum nodes a false operating point of thousands of volts
-.nodeset v(sump)=0.6 v(sumn)=0.6 v(dacp)=0.6 v(dacn)=0.6
-
 .control
 set num_threads=1
 option reltol=1e-4
 save v(clk) v(gclk) v(sump) v(sumn) v(dacp) v(dacn) v(bit) v(vdd) v(x1p) v(x2p)
 tran 1n 45u
-let half = v(vdd)[0]/2
+let half = v(vdd)[length(v(vdd))-1]/2
 let sum = v(sump) - v(sumn)
 
 * DAC edge after the first strobe

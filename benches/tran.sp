@@ -13,20 +13,22 @@ Modulator transient, -5 dBFS 1 kHz input
 .param tfirst = {tclk/4 + 2.5n + nsettle*tclk}
 .param tstop = {tfirst + (nrecord - 0.5)*tclk}
 
-* supply
-vvdd vdd 0 {vdd}
+* supply, from zero at power-up (see the fixture)
+vvdd vdd 0 pwl(0 0 {tpower} {vdd})
 
 * -5 dBFS at 1 kHz (bin 4 of 2048), 1 kohm source per side
+* The common mode comes up with the supply; the tone starts at zero phase.
 .param ain = {fs_peak * 10**(-5/20) / 2}
-vinp inp_s 0 sin({vcm_ref} {ain} 1k 0 0 0)
-vinn inn_s 0 sin({vcm_ref} {ain} 1k 0 0 180)
+vincm incm 0 pwl(0 0 {tpower} {vcm_ref})
+vinp inp_s incm sin(0 {ain} 1k 0 0 0)
+vinn inn_s incm sin(0 {ain} 1k 0 0 180)
 rinp inp_s inp 1k
 rinn inn_s inn 1k
 
 * power-down low, reset for the first four periods
 vpd pd_s 0 0
 rpd pd_s pd 100
-vrst rst_s 0 pwl(0 {vdd} {4*tclk} {vdd} {4*tclk + 5n} 0)
+vrst rst_s 0 pwl(0 0 {tpower} {vdd} {4*tclk} {vdd} {4*tclk + 5n} 0)
 rrst rst_s rst 100
 
 xdut vdd 0 inp inn vrefp vrefn vcm ibias clk pd rst bit modulator

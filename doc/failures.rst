@@ -268,14 +268,37 @@ Integrator 1 above the supply after the start-up kick
 :Run: the operating point of the incremental deck at tt on the extracted core, with the four
    lengths changed in a copy of its netlist, outside sign-off.
 
-False operating points that remain
-----------------------------------
+False operating points fed by the summer's resistor chains
+-----------------------------------------------------------
 :Symptom: in the whole CI run on commit 3f95098, tran at tt started with one sum node at
    11.75 V and integrator 1's virtual ground at 2.39 V on a 1.8 V supply (1.36 dB, 4.5 mW),
    and incremental samples 4 and 10 at tt started with that virtual ground at 2.52 V and
-   1.44 V (120 % FS). The crossing ss_cold_high_vdd gave the same kind of state.
-:Cause: not found. The states need a node above the supply to be fed, and the antenna diodes
-   and the 0.5 um clamps removed only some of them. Short-channel NMOS with a negative DIBL
-   coefficient and the voltage-dependent res_xhigh_po of the summer are the suspects.
-:Fix: none yet. The affected rows are on the pending list.
-:Run: the operating points printed in the run logs of that CI run.
+   1.44 V (120 % FS). The crossing ss_cold_high_vdd gave the same kind of state. The rerun of
+   the incremental samples at tt on the same design gave the same two misses.
+:Cause: found by printing every device's voltage and current (``show all`` after ``op``) in
+   the operating point of sample 4, which a copy of its deck reproduces in one second. The
+   direct-path resistor R0 of the negative sum, ten res_xhigh_po segments of 220 um, carried
+   1.3 mA from the DAC output at 0.37 V into the sum node, which its antenna diode held in
+   breakdown at 11.75 V. Nine segments sat at about +1 kV and one at -9.09 kV, where the
+   kit's expression for the resistance is negative: that segment fed the whole state, and
+   the reference vrefn sagged 65 mV through its 50 ohm. The antenna diodes bound the sum
+   nodes but not the chains' inner nodes, which have no other DC path. The state is a
+   solution of the transient too, so the loop never left it. The short-channel NMOS of the
+   entry above were not needed to explain it, and that entry's fix may only have moved
+   Newton's path.
+:Fix: each summer resistor is one res_xhigh_po device, with no inner nodes (R0 2203 um,
+   Rf1 and Rf2 289 um, the crossed branches 616 um, each the segments' total length). Its
+   substrate capacitance now sits at its two ends, as the kit models a single device, so C0
+   returns to 0.154 pF, the shunt capacitors scaled by R0's conductance; the 16 fF it had
+   for the chain's parasitics overshot the direct-path step by 4 to 7 %. The benches also
+   start from zero: every source rises from 0 in 0.4 us, so the operating point is all
+   zero and the run is a power-up. The change also cut the tran run's load time by a third,
+   as the 66 segments' expressions cost more per iteration than the loop's MOSFETs.
+:Run: sample 4's operating point before (vg1p 2.52 V) and after the start from zero (all
+   nodes at zero), and its conversion then: -0.58 % FS, in a copy of its deck outside
+   sign-off; ``signoff sim signoff/modulator.toml summer`` at the three corners: step ratio
+   1.04 to 1.07 with C0 at 0.170 pF, 0.988 to 1.008 at 0.154 pF; then ``signoff sim
+   signoff/modulator.toml tran --corner tt,ss_cold,ff_hot``: 69.84, 67.98 and 68.15 dB with
+   1221, 1431 and 1251 s of CPU (2880 s at tt before), every operating point at zero; and
+   ``incremental --corner tt --samples 10``: 0.011 % FS nominal, at most 0.82 % FS over the
+   samples, 383 to 414 s of CPU each (470 to 953 s before).

@@ -494,6 +494,21 @@ foreach sequence $mirror_rows {
 set mirror_box $ring_box
 set mirror_top [lindex $mirror_box 3]
 
+# Stack single-finger devices upwards in the column from level, each in its own ring
+# on the ring net, gap apart. Returns the level above the last one.
+proc stack_small {devices ring gap level} {
+    global column_centre column_reach small_box
+    foreach {name nets} $devices {
+        lassign $nets drain_net source_net gate_net
+        set model [unit $name]
+        lassign [ring_size {*}$model 1] small_width small_height
+        set small_box($name) [row $name {*}$model [list $drain_net $source_net] [list $gate_net] \
+            $ring $column_centre [expr {$level + $small_height / 2}] $column_reach]
+        set level [expr {[lindex $small_box($name) 3] + $gap}]
+    }
+    return $level
+}
+
 # stack the small devices right of the CMFB pairs
 set column_left [expr {[lindex $cmfb_a_box 2] + 1.0}]
 set column_reach [list $column_left [expr {$column_left + 10.1}]]
@@ -504,24 +519,8 @@ foreach {net offset} $column_offset {
 if {[lindex $column_reach 1] > [lindex $mirror_box 2] - 0.5} {
     error "the small devices reach beyond the mirror rows"
 }
-set level [expr {$sink_top + 1.5}]
-foreach {name nets} $small_nmos {
-    lassign $nets drain_net source_net gate_net
-    set model [unit $name]
-    lassign [ring_size {*}$model 1] small_width small_height
-    set small_box($name) [row $name {*}$model [list $drain_net $source_net] [list $gate_net] vss \
-        $column_centre [expr {$level + $small_height / 2}] $column_reach]
-    set level [expr {[lindex $small_box($name) 3] + 0.6}]
-}
-set level [expr {$level + 1.4}]
-foreach {name nets} $small_pmos {
-    lassign $nets drain_net source_net gate_net
-    set model [unit $name]
-    lassign [ring_size {*}$model 1] small_width small_height
-    set small_box($name) [row $name {*}$model [list $drain_net $source_net] [list $gate_net] vdd \
-        $column_centre [expr {$level + $small_height / 2}] $column_reach]
-    set level [lindex $small_box($name) 3]
-}
+set level [stack_small $small_nmos vss 0.6 [expr {$sink_top + 1.5}]]
+set level [stack_small $small_pmos vdd 0.0 [expr {$level + 1.4}]]
 set column_top $level
 if {$column_top > $mirror_bottom - 1.5} {
     error "the small devices reach the mirror rows"

@@ -41,38 +41,40 @@ SNDR holds quantization and distortion, not circuit noise. The model rows are no
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Run (bench) |
 |---|---|---|---|---|---|---|
-| SNDR, transistors | -5 dBFS, 1 kHz, 2048 periods | 70.96 dB | | 63.78 dB | at least 55 dB at tt, project row 58 dB at every corner | tran |
-| Internal reset peak | same run, rst pin low | 37 uV | | 48 uV | at most 0.1 V (project row) | tran |
-| Power | vdd times supply, ibias and reference currents | 8.25 uW | | 9.32 uW | at most 40 uW at tt | tran |
+| SNDR, transistors | -5 dBFS, 1 kHz, 2048 periods | 69.84 dB | 67.98 dB | 68.15 dB | at least 55 dB at tt, project row 58 dB at every corner | tran |
+| Internal reset peak | same run, rst pin low | 29 uV | 17 uV | 37 uV | at most 0.1 V (project row) | tran |
+| Power | vdd times supply, ibias and reference currents | 8.26 uW | 8.25 uW | 9.31 uW | at most 40 uW at tt | tran |
 | Incremental error | +0.2 FS, 256 periods, from power-down | 0.011 % FS | | | at most 2 % FS | incremental |
+| Incremental error, mismatch | 10 samples at tt, worst | 0.82 % FS | | | at most 2 % FS | incremental |
 | Wake-up | supply ramp with pd high; pd asserted while running | 6.35 us | 6.59 us | 6.35 us | at most 20 us | wakeup |
 | Core wake-up | core current within 2 %, output CM within 10 mV | 5.35 us, 2.40 us | 5.55 us, 2.41 us | 5.37 us, 2.32 us | | core_wakeup |
 | Power-down current | clock running, analog and macro logic | | | 5.3 nA (4.7 + 0.5) | at most 200 nA at ff_hot | powerdown |
-| CMFB phase margin | integrator 1 (extracted), integrator 2 | 90.6 deg, 69.8 deg | 92.9 deg, 79.5 deg | 90.3 deg, 65.6 deg | at least 55 deg | stability |
-| Differential loop phase margin | both integrators, each loaded by its next stage | 90.9 deg or more | 90.8 deg or more | 91.7 deg or more | at least 55 deg | stability |
+| CMFB phase margin | integrator 1 (extracted), integrator 2 | 90.5 deg, 70.2 deg | 93.3 deg, 79.0 deg | 90.6 deg, 63.7 deg | at least 55 deg | stability |
+| Differential loop phase margin | both integrators, each loaded by its next stage | 90.9 deg or more | 90.7 deg or more | 91.6 deg or more | at least 55 deg | stability |
 | Settled output CM against vcm | integrator 1, integrator 2 | 2.59 mV, 2.56 mV | 2.69 mV, 2.27 mV | 1.62 mV, 1.90 mV | at most 5 mV (project row) | stability |
-| Settled output CM, mismatch | 10 samples, worst of integrator 1, integrator 2 | 5.71 mV, 4.71 mV | 5.86 mV, 4.58 mV | 4.68 mV, 3.93 mV | at most 5 mV (project row, pending) | stability |
-| Mirror drops | OTA2 top, bottom | 386 mV, 191 mV | 135 mV, 158 mV | 669 mV, 233 mV | | stability |
+| Settled output CM, mismatch | 10 samples, worst of integrator 1, integrator 2 | 5.29 mV, 4.84 mV | 5.45 mV, 4.65 mV | 4.24 mV, 4.10 mV | at most 5 mV (project row, pending) | stability |
+| Mirror drops | OTA2 top, bottom | 387 mV, 191 mV | 135 mV, 158 mV | 670 mV, 233 mV | | stability |
 | Mirror compliance | current at 100 mV over current at 200 mV, top, bottom | | 98.19 %, 97.36 % | | at least 98 % (project rows, bottom out of reach) | mirror |
 | Loaded DC gain | OTA1, OTA2 | 28.8 dB, 31.9 dB | 29.7 dB, 32.9 dB | 27.5 dB, 30.6 dB | target 30 dB | stability |
 | OTA1 offset, mismatch | 10 samples at tt, standard deviation | 0.36 mV | | | target 0.7 mV | core_offset |
-| Direct-path step at T/2 | over its final value, kickback included | 1.004 | 1.010 | 1.000 | at least 0.95 | summer |
+| Direct-path step at T/2 | over its final value, kickback included | 0.998 | 1.008 | 0.988 | at least 0.95 | summer |
 | DAC edge | after the falling clock edge at the pin | 2.3 ns | 3.9 ns | 1.6 ns | at most 5 ns | summer |
 | Comparator decision | 100 uV input | 1.8 ns | 20.0 ns | 0.8 ns | at most 400 ns | comparator |
 | SNDR, model | every corner | | | | at least 55 dB | not built yet |
 | Model against transistors | +0.2 FS conversion | | | | at most 0.5 % FS | not built yet |
 
-The tran figures at tt and ff_hot come from the revision before the switching NMOS of the
-start-up kick went to 0.5 um; the ss_cold run timed out under load. In the last whole CI run,
-on the next revision, tran at tt and incremental samples 4 and 10 started from false operating
-points, with integrator 1's virtual ground above the supply, and missed their rows (1.36 dB,
-4.5 mW, 120 % FS). Those rows are pending until the cause is found.
+Every figure in the table comes from a `signoff sim` run on this revision's netlists, with the
+8 cores shared between runs. The tran run took 1221 s, 1431 s and 1251 s of CPU at tt, ss_cold
+and ff_hot. Every bench starts from zero supply and powers the macro up (see the bench fixture):
+solved at full supply, the operating point had false solutions with the summer's resistor
+chains at kilovolts (Design failures, "False operating points fed by the summer's resistor
+chains").
 
 Corners: tt is typical at 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with high
 resistors and capacitors, ff_hot is ff at 1.98 V and 70 C with low resistors and capacitors.
 The rows of the specification that are not met or not built yet are listed, with their
 reasons, in `signoff/pending`, which continuous integration prints. The four corner crossings
-that CI does not run are in `doc/crossings.rst` (`make crossings`).
+that CI does not run are in the document Corner crossings (`make crossings`).
 
 ![Spectrum of the transistor-level bitstream at tt](doc/psd_tt.png)
 
@@ -207,5 +209,5 @@ run took 28 minutes.
 
 The measurement code in `python/ctsdm` (spectrum, SNDR, bit decisions, settling) has its own
 tests in `tests/`. The design review of the plan and its covering runs are in
-`doc/design_review.rst`, and the failures met during design, with their fixes, in
-`doc/failures.rst`.
+the document Design review, and the failures met during design, with their fixes, in Design
+failures; both are under `doc/`.
