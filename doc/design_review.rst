@@ -117,7 +117,8 @@ pending list.
      - Blocks the wake-up row on some parts
      - The CMFB steers the whole bottom sink, with 8/8 um fingers and lvt sense pairs.
        ``core_wakeup`` reports the whole record when the CM is outside its band in the last
-       period.
+       period. The top mirror has 31 of its 32 fingers on, which cancels the sink's 3 %
+       shortfall at its 190 mV drain (2.6 mV of settled CM error at tt before).
      - Rows ``cm_settled_1``, ``cm_settled_2`` at every corner and their ``_mismatch`` rows
        over 10 samples at every corner (``stability``).
    * - 14

@@ -302,3 +302,24 @@ False operating points fed by the summer's resistor chains
    1221, 1431 and 1251 s of CPU (2880 s at tt before), every operating point at zero; and
    ``incremental --corner tt --samples 10``: 0.011 % FS nominal, at most 0.82 % FS over the
    samples, 383 to 414 s of CPU each (470 to 953 s before).
+
+Integrator 1's settled CM outside 5 mV over mismatch
+----------------------------------------------------
+:Symptom: ``cm_settled_1_mismatch`` missed: 5.29 mV at tt and 5.45 mV at ss_cold, one sample
+   of ten outside 5 mV at each, with 2.6 to 2.7 mV of it already in the nominal runs.
+:Cause: the nominal part. In the stability deck's operating point at tt (device currents
+   printed in a copy of the deck) the bottom sink carried 1.034 uA with 189 mV across it,
+   3.1 % less than four times the 0.267 uA of its CMFB diode at 507 mV. The CMFB closes that
+   gap by moving the output CM: with the pairs in weak inversion the error is about the
+   shortfall times 2 n UT, whatever the currents and the mirror ratio, so neither more tail
+   current nor another ratio would have helped.
+:Fix: the top mirror has 31 fingers on and one off (its gate on vdd, drawn in the mirror
+   rows, which take fingers in pairs), so the tails' 2 x 8 fingers stand 3.2 % higher against
+   it and the CMFB balances near vcm. OTA1's current falls by 3 %, and its loaded gain by
+   0.2 dB.
+:Run: ``signoff sim signoff/modulator.toml stability --corner tt,ss_cold,ff_hot`` on the
+   extracted core with the change: nominal 0.67, 0.41 and 1.83 mV for integrator 1 (2.59,
+   2.69 and 1.62 mV before), worst over the 10 samples 3.38, 3.15 and 4.53 mV; integrator 2,
+   worst 3.39 mV and 4.13 mV at ff_hot. ``signoff run signoff/integrator_core.toml`` ended
+   SIGNOFF PASS on the redrawn core.
+

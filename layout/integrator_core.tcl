@@ -13,7 +13,7 @@ set device(xkick) {nfet_01v8 0.42 1 1}
 set device(xkickpd) {nfet_01v8 0.42 0.5 1}
 set device(xpdn) {nfet_01v8 0.84 0.15 1}
 set device(xpdp) {pfet_01v8 0.84 0.15 1}
-set device(xtop) {pfet_01v8 256 4 32}
+set device(xtop) {pfet_01v8 248 4 31}
 set device(xpa) {pfet_01v8 90 0.72 10}
 set device(xpb) {pfet_01v8 90 0.72 10}
 set device(xna) {nfet_01v8_lvt 32 4 4}
@@ -38,6 +38,10 @@ array set gate {
     xdiode ibias xnref ibias xpref pbias xreplica pbias xtop pbias
     xtaila pbias xtailb pbias xbot cmctl xd cmctl xds dump
 }
+
+# mirror devices with an odd finger count: their last pair has one finger off, its gate
+# on the source, drawn as the circuit's xtopoff
+array set half_pair {xtop 1}
 
 # small devices, bottom to top: drain, source and gate
 set small_nmos {
@@ -123,10 +127,13 @@ proc unit {names} {
 
 # count the finger pairs of a device
 proc pairs {name} {
-    global device
+    global device half_pair
     set fingers [lindex $device($name) 3]
     if {$fingers % 2} {
-        error "$name has $fingers fingers; a shared row takes pairs around a drain"
+        if {![info exists half_pair($name)]} {
+            error "$name has $fingers fingers; a shared row takes pairs around a drain"
+        }
+        return [expr {($fingers + 1) / 2}]
     }
     return [expr {$fingers / 2}]
 }
@@ -187,13 +194,25 @@ proc mirror_rows {names rows} {
 # List the diffusion and gate nets of a mirror row, with one dummy at each end
 # and more where the row is shorter than the others.
 proc mirror_nets {sequence source length} {
-    global drain gate
+    global drain gate half_pair
     set ends [expr {$length - [llength $sequence] + 1}]
+    set total [expr {2 * ($ends + [llength $sequence])}]
     set diffusions [lrepeat [expr {$ends + 1}] $source]
     set gates [lrepeat $ends -]
     foreach name $sequence {
         lappend diffusions $drain($name) $source
-        lappend gates $gate($name) $gate($name)
+        if {[info exists half_pair($name)] && $half_pair($name) > 0} {
+            # The off finger is the one whose outer side is a source, where the row ties
+            # a dummy's gate, so that it is off and not a diode.
+            incr half_pair($name) -1
+            if {[llength $gates] < $total / 2} {
+                lappend gates - $gate($name)
+            } else {
+                lappend gates $gate($name) -
+            }
+        } else {
+            lappend gates $gate($name) $gate($name)
+        }
     }
     lappend diffusions {*}[lrepeat $ends $source]
     lappend gates {*}[lrepeat $ends -]

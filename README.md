@@ -49,13 +49,13 @@ SNDR holds quantization and distortion, not circuit noise. The model rows are no
 | Wake-up | supply ramp with pd high; pd asserted while running | 6.35 us | 6.59 us | 6.35 us | at most 20 us | wakeup |
 | Core wake-up | core current within 2 %, output CM within 10 mV | 5.35 us, 2.40 us | 5.55 us, 2.41 us | 5.37 us, 2.32 us | | core_wakeup |
 | Power-down current | clock running, analog and macro logic | | | 5.3 nA (4.7 + 0.5) | at most 200 nA at ff_hot | powerdown |
-| CMFB phase margin | integrator 1 (extracted), integrator 2 | 90.5 deg, 70.2 deg | 93.3 deg, 79.0 deg | 90.6 deg, 63.7 deg | at least 55 deg | stability |
-| Differential loop phase margin | both integrators, each loaded by its next stage | 90.9 deg or more | 90.7 deg or more | 91.6 deg or more | at least 55 deg | stability |
-| Settled output CM against vcm | integrator 1, integrator 2 | 2.59 mV, 2.56 mV | 2.69 mV, 2.27 mV | 1.62 mV, 1.90 mV | at most 5 mV (project row) | stability |
-| Settled output CM, mismatch | 10 samples, worst of integrator 1, integrator 2 | 5.29 mV, 4.84 mV | 5.45 mV, 4.65 mV | 4.24 mV, 4.10 mV | at most 5 mV (project row, pending) | stability |
-| Mirror drops | OTA2 top, bottom | 387 mV, 191 mV | 135 mV, 158 mV | 670 mV, 233 mV | | stability |
+| CMFB phase margin | integrator 1 (extracted), integrator 2 | 90.1 deg, 69.7 deg | 92.8 deg, 78.6 deg | 90.3 deg, 63.1 deg | at least 55 deg | stability |
+| Differential loop phase margin | both integrators, each loaded by its next stage | 91.0 deg or more | 90.7 deg or more | 91.7 deg or more | at least 55 deg | stability |
+| Settled output CM against vcm | integrator 1, integrator 2 | 0.67 mV, 0.66 mV | 0.41 mV, 0.73 mV | 1.83 mV, 1.53 mV | at most 5 mV (project row) | stability |
+| Settled output CM, mismatch | 10 samples, worst of integrator 1, integrator 2 | 3.38 mV, 3.31 mV | 3.15 mV, 3.39 mV | 4.53 mV, 4.13 mV | at most 5 mV (project row) | stability |
+| Mirror drops | OTA2 top, bottom | 392 mV, 189 mV | 140 mV, 156 mV | 675 mV, 232 mV | | stability |
 | Mirror compliance | current at 100 mV over current at 200 mV, top, bottom | | 98.19 %, 97.36 % | | at least 98 % (project rows, bottom out of reach) | mirror |
-| Loaded DC gain | OTA1, OTA2 | 28.8 dB, 31.9 dB | 29.7 dB, 32.9 dB | 27.5 dB, 30.6 dB | target 30 dB | stability |
+| Loaded DC gain | OTA1, OTA2 | 28.6 dB, 31.7 dB | 29.5 dB, 32.7 dB | 27.3 dB, 30.3 dB | target 30 dB | stability |
 | OTA1 offset, mismatch | 10 samples at tt, standard deviation | 0.36 mV | | | target 0.7 mV | core_offset |
 | Direct-path step at T/2 | over its final value, kickback included | 0.998 | 1.008 | 0.988 | at least 0.95 | summer |
 | DAC edge | after the falling clock edge at the pin | 2.3 ns | 3.9 ns | 1.6 ns | at most 5 ns | summer |
