@@ -323,3 +323,18 @@ Integrator 1's settled CM outside 5 mV over mismatch
    worst 3.39 mV and 4.13 mV at ff_hot. ``signoff run signoff/integrator_core.toml`` ended
    SIGNOFF PASS on the redrawn core.
 
+OTA1's loaded gain by doubling the summer's resistors
+------------------------------------------------------
+:Symptom: OTA1's loaded DC gain is 28.6 dB at tt and 27.3 dB at ff_hot, under the 30 dB block
+   target. Its load is R2 (4 Mohm), Rf1 (2.13 Mohm) and the crossed branch (4.54 Mohm) in
+   parallel, about 1.06 Mohm a side, against about 8.7 Mohm of its own output resistance.
+:Cause: the summer's resistors set most of that load.
+:Fix: none kept. Doubling every summer resistor and halving its capacitors (the same weights
+   and time constants) gave 31.5 dB at tt and 30.3 dB at ff_hot and a direct-path step of
+   0.974 to 1.014, but the CMFB margins fell: integrator 1 from 90 to 70 deg and integrator 2
+   from 69.7 to 51.7 deg at tt and 46.0 deg at ff_hot, under the 55 deg row. Capacitors to
+   vss of 1.6 pF on x2 and 0.83 pF on x1 brought integrator 2 back only to 59.1 and 55.9 deg,
+   with its CM crossing halved, and left integrator 1 at 69.6 deg. The summer was put back.
+:Run: ``signoff sim signoff/modulator.toml summer`` and ``stability --samples 0`` at the
+   three corners on the changed summer, in the working tree of commit d0cf3ad (not committed).
+
