@@ -2,12 +2,17 @@ Re-timer power-down behaviour
 .include circuits/comparator.spice
 .include circuits/retimer.spice
 
+* power-up: every source starts at zero and reaches its value at tpower, so the operating
+* point is all zero (see the bench fixture). Solved at full supply, the re-timer's flop could
+* start in a state that its clocks did not clear before the first check.
+.param tpower = 0.4u
+
 * supplies and references
-vlogic vdd 0 {vdd}
-vanalog vdda 0 {vdd}
-vcm cm 0 0.6
-vrefp refp 0 0.76675
-vrefn refn 0 0.43325
+vlogic vdd 0 pwl(0 0 {tpower} {vdd})
+vanalog vdda 0 pwl(0 0 {tpower} {vdd})
+vcm cm 0 pwl(0 0 {tpower} 0.6)
+vrefp refp 0 pwl(0 0 {tpower} 0.76675)
+vrefn refn 0 pwl(0 0 {tpower} 0.43325)
 
 * clock and control pins through 100 ohm
 * pd first rises with rst low in the high phase, then falls with rst still high; the second pulse ends with rst low.
@@ -19,8 +24,8 @@ vrst rstsrc 0 pwl(0 0 6.0u 0 6.005u {vdd} 16.0u {vdd} 16.005u 0)
 rrst rstsrc rst 100
 
 * comparator held at a decision of 1
-vinp srcp 0 0.61
-vinn srcn 0 0.59
+vinp srcp 0 pwl(0 0 {tpower} 0.61)
+vinn srcn 0 pwl(0 0 {tpower} 0.59)
 rinp srcp inp 10k
 rinn srcn inn 10k
 
@@ -39,10 +44,14 @@ clpdib pdib 0 10f
 .control
 set num_threads=1
 save v(clk) v(pd) v(rst) v(rsti) v(bit) v(vdd) i(vlogic)
-tran 1n 22u
-let high = 0.9*v(vdd)[0]
-let low = 0.1*v(vdd)[0]
-let half = 0.5*v(vdd)[0]
+* Steps of at most 0.2 ns, 25 in each of the clock's 5 ns edges. With 1 ns steps the kit flop
+* missed the falling edge after rst fell, at ff with 1.62 V and 70 C and at ss with 1.98 V and
+* 0 C; with 0.5 ns steps the comparator decided 0 for its +20 mV at ff_hot on every strobe.
+* 0.2 and 0.1 ns gave the same, right, decisions.
+tran 1n 22u 0 0.2n
+let high = 0.9*v(vdd)[length(v(vdd))-1]
+let low = 0.1*v(vdd)[length(v(vdd))-1]
+let half = 0.5*v(vdd)[length(v(vdd))-1]
 
 * state before and just after pd rises in the high phase
 meas tran rsti_run find v(rsti) at=4.85u
