@@ -338,3 +338,19 @@ OTA1's loaded gain by doubling the summer's resistors
 :Run: ``signoff sim signoff/modulator.toml summer`` and ``stability --samples 0`` at the
    three corners on the changed summer, in the working tree of commit d0cf3ad (not committed).
 
+Re-timer bench missed at two crossings
+--------------------------------------
+:Symptom: ``retimer`` gave pd_force_ok 0 at ff_hot_low_vdd and ss_cold_high_vdd: rsti was high
+   before pd first rose although rst had been low since the start, and after pd fell rsti
+   stayed high for 3.9 us past the falling edge that should have cleared it.
+:Cause: two simulator effects. Solved at full supply, the operating point left the reset
+   flop in a state that the clocks did not clear before the first check. And the bench's
+   clock edges, plain 5 ns ramps, were crossed in 1 ns steps, with which the kit flop missed
+   the falling edge after rst fell. With 0.5 ns steps the comparator instead decided 0 for
+   its +20 mV input on every strobe at ff_hot; 1, 0.2 and 0.1 ns decided 1.
+:Fix: the bench starts from zero supply like the others, and its steps are at most 0.2 ns
+   (about 60 s of CPU against 15 s).
+:Run: ``signoff sim signoff/modulator.toml retimer`` at tt, ss_cold and ff_hot and
+   ``signoff sim crossings/crossings.toml retimer`` at the four crossings: pd_force_ok 1 at all
+   seven; the step sizes compared in a copy of the ff_hot deck outside sign-off.
+
