@@ -41,13 +41,6 @@ build/layout/integrator_core.gds: layout/integrator_core.tcl
 	@! grep -q "^Error parsing" build/layout/magic.log
 	@test -s $@ || { echo "Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
 
-# the same cell's netlist with parallel fingers merged, which the modulator's benches simulate
-layout: build/layout/integrator_core.merged.spice
-build/layout/integrator_core.merged.spice: build/layout/integrator_core.gds layout/extract_merged.tcl
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract_merged.tcl </dev/null >extract_merged.log 2>&1
-	@grep -E "^Devs merged|^exttospice finished" build/layout/extract_merged.log
-	@grep -q "^.subckt integrator_core " $@ || { echo "no integrator_core subcircuit in $@; see build/layout/extract_merged.log"; exit 1; }
-
 layout-picture: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout/integrator_core.gds doc/integrator_core.png
 

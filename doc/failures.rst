@@ -354,3 +354,20 @@ Re-timer bench missed at two crossings
    ``signoff sim crossings/crossings.toml retimer`` at the four crossings: pd_force_ok 1 at all
    seven; the step sizes compared in a copy of the ff_hot deck outside sign-off.
 
+
+Merged-finger extraction and mismatch
+-------------------------------------
+:Symptom: in the whole CI run on commit e420847, ``cm_settled_1_mismatch`` read 9.97 mV at tt
+   (sample 7, two samples outside 5 mV), where the same bench on the finger-by-finger
+   extraction had read at most 3.38 mV; and the planted fault
+   ``sense_device_half_width`` gave no figure, so it was not caught.
+:Cause: the benches simulated a Magic extraction with the parallel fingers merged into one
+   device with ``M=31`` and so on. ngspice multiplies such a device's current, but the kit's
+   models scale their mismatch by ``1/sqrt(l*w*mult)`` with a ``mult`` parameter of their
+   own, which stays 1, so each merged device drew one sample about sqrt(31) too wide. The
+   fault patches the CMFB schematic, which the hand-made netlist no longer matched, so
+   signoff did not simulate it.
+:Fix: the merged netlist and its script are removed; signoff extracts the core finger by
+   finger again, which costs the tran bench about eight more minutes of CPU at each corner.
+:Run: the whole CI run on commit e420847 (failed, exit 2), and the CI run recorded in the
+   README on the commit that removes it.

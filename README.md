@@ -33,9 +33,8 @@ after sampling, and the direct path compensates that excess loop delay.
 ## Results
 
 Integrator 1's core (its OTA, CMFB and bias) is drawn and every bench that holds it simulates
-its extracted layout (capacitance only): Magic's flat extraction with the fingers that share
-all four nets merged into one device each (`layout/extract_merged.tcl`, 35 devices against
-159), which signoff matches against the schematic before it simulates it. The other blocks
+its extracted layout (capacitance only), which signoff extracts with Magic and matches against
+the schematic before it simulates it. The other blocks
 are simulated from their schematics. Each figure below was made by the bench named in the last column with
 `signoff sim signoff/modulator.toml BENCH --corner CORNER` on the netlists of this revision,
 and `make test` repeats all of them. Devices are silent in a transient, so the transistor
