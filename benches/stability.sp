@@ -53,6 +53,8 @@ vpr2n oc2n o2n dc 0 ac 0
 ipr2p 0 o2p dc 0 ac 0
 ipr2n 0 o2n dc 0 ac 0
 xrc2 0 vdd rst rstb o1p o1n vg2p vg2n o2p o2n integrator_rc lseg=401 cw=16.95 cl=16.95
+xccp o2p 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; integrator 2's CM loop load, as in integrator2
+xccn o2n 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * summer and idle comparator, direct path crossed as at the top level
 vgclk gclk 0 0
@@ -66,7 +68,7 @@ vtp tgp 0 dc 0.6 ac 0.5
 vtn tgn 0 dc 0.6 ac -0.5
 rtp tgp g3p 1k
 rtn tgn g3n 1k
-xota3 vdd 0 g3p g3n a3p a3n pbias cmctl3 ota
+xota3 vdd 0 g3p g3n a3p a3n pbias cmctl3 ota1
 xcmfb3 vdd 0 a3p a3n vcm pbias pd cmctl3 cmfb
 xr3 0 vdd rst rstb a3p a3n vcm vcm vcm vcm integrator_rc lseg=401 cw=16.95 cl=16.95
 xsum3 0 a3p a3n vcm vcm vcm vcm s3p s3n summer
@@ -98,7 +100,7 @@ echo "cm2_error_mv = $&cm2_error_mv"
 let servo_mv = 1000 * (v(inps) - v(inp0))
 echo "servo_mv = $&servo_mv"
 
-* report the mirror drops of OTA2, the same circuit as OTA1's core
+* report the mirror drops of OTA2, at the current density of OTA1's core
 let top_drop_mv = 1000 * (v(vdd) - v(xota2.vtop))
 let bottom_drop_mv = 1000 * v(xota2.vbot)
 echo "top_drop_mv = $&top_drop_mv"

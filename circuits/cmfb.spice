@@ -19,7 +19,7 @@ xrb cmctl vcm tailb tailb sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=6.96 as=6
 xds dump dump vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 ; the control diode's twin
 
 * control diode
-xd cmctl cmctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 ; 2 fingers of 8/8, 0.25 uA at balance, so the 8-finger sink gets 1.0 uA
+xd cmctl cmctl vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 ; 2 fingers of 8/8, 0.25 uA at balance, so the 8-finger sink of integrator 2 gets 1.0 uA and the 16-finger one of integrator 1 2.0 uA
 
 * power-down clamp
 xpd cmctl pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -57,4 +57,12 @@ xrc vss vdd rst rstb inp inn vgp vgn outp outn integrator_rc lseg=200 cw=30 cl=3
 xota vdd vss vgp vgn outp outn pbias cmctl ota
 xcmfb vdd vss outp outn vcm pbias pd cmctl cmfb
 xrc vss vdd rst rstb inp inn vgp vgn outp outn integrator_rc lseg=401 cw=16.95 cl=16.95 ; 10 x 400 kohm at tt, 2 x 0.585 pF, RC 1.20 T
+
+* CM loop load
+* Integrator 1's stronger OTA holds R2's far end, so integrator 2's own inverters damp its
+* output CM less, and its CM loop gain has a shelf near 0 dB from 300 to 500 kHz before a
+* second pole: it crossed at 512 kHz with 52 deg at ff_hot. About 0.4 pF to vss at each
+* output moves the crossing below the shelf, to 330 kHz; the DM loop keeps 92 deg.
+xccp outp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 196 um2, bottom plate on vss
+xccn outn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 .ends integrator2

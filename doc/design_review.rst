@@ -55,6 +55,8 @@ pending list.
        per side, and is not needed.
      - A block target that fails at every corner
      - Loaded DC gain of at least 30 dB at ff_hot for both OTAs, with the loads stated.
+       OTA1 runs at 1 uA per inverter in a cell of its own (``ota1``), OTA2 at 0.5 uA, and
+       integrator 2 has 0.4 pF to vss at each output for its CM loop.
      - ``stability`` prints ``ota1_gain_db`` and ``ota2_gain_db`` with each integrator
        loaded by its next stage.
    * - 6
@@ -117,7 +119,8 @@ pending list.
      - Blocks the wake-up row on some parts
      - The CMFB steers the whole bottom sink, with 8/8 um fingers and lvt sense pairs.
        ``core_wakeup`` reports the whole record when the CM is outside its band in the last
-       period. The top mirror has 31 of its 32 fingers on, which cancels the sink's 3 %
+       period. Each top mirror has one finger in 32 off (31 of 32 in OTA2, 62 of 64 in
+       OTA1), which cancels the sink's 3 %
        shortfall at its 190 mV drain (2.6 mV of settled CM error at tt before).
      - Rows ``cm_settled_1``, ``cm_settled_2`` at every corner and their ``_mismatch`` rows
        over 10 samples at every corner (``stability``).

@@ -371,3 +371,40 @@ Merged-finger extraction and mismatch
    finger again, which costs the tran bench about eight more minutes of CPU at each corner.
 :Run: the whole CI run on commit e420847 (failed, exit 2), and the CI run recorded in the
    README on the commit that removes it.
+
+OTA1's loaded gain at twice the current
+---------------------------------------
+:Symptom: OTA1's loaded DC gain stayed at 28.6 dB at tt and 27.3 dB at ff_hot, under the
+   30 dB block target, after the summer's resistors were put back (the entry above).
+:Cause: in weak inversion gm follows the current, and R2, Rf1 and the crossed branch set
+   the load; 0.5 uA per inverter into about 0.95 Mohm a side gives 27 to 28 dB.
+:Fix: integrator 1 has an OTA of its own, ``ota1``, with every device twice the width of
+   integrator 2's OTA: 1 uA per inverter at the same current density, so Vgs, the mirror
+   drops and the mirror compliance stay as they were. The top mirror has 62 fingers on and
+   two off, the sink 16 fingers against the CMFB's two-finger diode. Integrator 1's CM
+   loop crosses at about 330 kHz with 68 to 76 deg. The drawn core grew to 121.9 x 93.8 um;
+   the NMOS input row, now wider than the bias row, is placed 0.6 um above it instead of
+   sharing its guard ring, whose contacts no longer lined up (licon.2). Power rises by about
+   1.8 uW.
+:Run: ``signoff sim signoff/modulator.toml stability`` at the three corners with 10 samples
+   each: OTA1 33.6, 34.3 and 32.4 dB; OTA2 31.7, 32.7 and 30.3 dB; ``signoff run
+   signoff/integrator_core.toml`` ended SIGNOFF PASS on the redrawn core.
+
+Integrator 2's CM margin after OTA1 was doubled
+-----------------------------------------------
+:Symptom: with OTA1 doubled and integrator 2 unchanged, integrator 2's CMFB phase margin fell
+   from 63.1 to 51.8 deg at ff_hot (60.7 deg at tt), under the 55 deg row, with its CM loop
+   crossing at 512 kHz. Doubling the CMFB's tails and diode instead raised it only to 41.7
+   deg at ff_hot, with integrator 1 doubled too.
+:Cause: integrator 1's stronger OTA holds the far end of R2 more firmly, so the output CM of
+   integrator 2 reaches its virtual grounds through C2 with less of its own inverters'
+   damping; the CM loop gain rises above 100 kHz while its second pole, near 500 kHz, stays.
+:Fix: about 0.4 pF of MIM capacitor (14 x 14 um) from each output of integrator 2 to vss.
+   Its CM loop gain has a shelf near 0 dB from 300 to 500 kHz; 12 x 12 um crossed at 378 kHz
+   with 73 deg, just below the shelf, and 14 x 14 um crosses at 328 kHz with 74 deg at
+   ff_hot, with more distance. Its DM loop keeps 91 to 93 deg.
+   Feed-forward capacitors from the outputs to the CMFB's control node gave 72 deg with
+   150 fF but cost integrator 1 four degrees and would have put capacitors in the drawn core.
+:Run: variants of the ff_hot stability deck outside sign-off (caps of 0.3 and 1 pF to vss,
+   MIM 10, 12, 14 and 16 um square, feed-forward of 50 and 150 fF), then ``signoff sim
+   signoff/modulator.toml stability`` at the three corners with 10 samples each.

@@ -13,12 +13,12 @@ set device(xkick) {nfet_01v8 0.42 1 1}
 set device(xkickpd) {nfet_01v8 0.42 0.5 1}
 set device(xpdn) {nfet_01v8 0.84 0.15 1}
 set device(xpdp) {pfet_01v8 0.84 0.15 1}
-set device(xtop) {pfet_01v8 248 4 31}
-set device(xpa) {pfet_01v8 90 0.72 10}
-set device(xpb) {pfet_01v8 90 0.72 10}
-set device(xna) {nfet_01v8_lvt 32 4 4}
-set device(xnb) {nfet_01v8_lvt 32 4 4}
-set device(xbot) {nfet_01v8 64 8 8}
+set device(xtop) {pfet_01v8 496 4 62}
+set device(xpa) {pfet_01v8 180 0.72 20}
+set device(xpb) {pfet_01v8 180 0.72 20}
+set device(xna) {nfet_01v8_lvt 64 4 8}
+set device(xnb) {nfet_01v8_lvt 64 4 8}
+set device(xbot) {nfet_01v8 128 8 16}
 set device(xtaila) {pfet_01v8 64 4 8}
 set device(xtailb) {pfet_01v8 64 4 8}
 set device(xsa) {pfet_01v8_lvt 24 2 2}
@@ -39,9 +39,9 @@ array set gate {
     xtaila pbias xtailb pbias xbot cmctl xd cmctl xds dump
 }
 
-# mirror devices with an odd finger count: their last pair has one finger off, its gate
+# mirror devices with off fingers: that many of their pairs have one finger off, its gate
 # on the source, drawn as the circuit's xtopoff
-array set half_pair {xtop 1}
+array set half_pair {xtop 2}
 
 # small devices, bottom to top: drain, source and gate
 set small_nmos {
@@ -129,11 +129,11 @@ proc unit {names} {
 proc pairs {name} {
     global device half_pair
     set fingers [lindex $device($name) 3]
+    if {[info exists half_pair($name)]} {
+        incr fingers $half_pair($name)
+    }
     if {$fingers % 2} {
-        if {![info exists half_pair($name)]} {
-            error "$name has $fingers fingers; a shared row takes pairs around a drain"
-        }
-        return [expr {($fingers + 1) / 2}]
+        error "$name has $fingers fingers; a shared row takes pairs around a drain"
     }
     return [expr {$fingers / 2}]
 }
@@ -475,7 +475,7 @@ set bias_box [row bias {*}$bias_unit $diffusions $gates vss \
 lassign [centroid_nets xna xnb {outn outp} {vgp vgn} vbot] diffusions gates
 lassign [ring_size {*}$input_n_unit [llength $gates]] input_n_width input_n_height
 set input_n_box [row input_n {*}$input_n_unit $diffusions $gates vss \
-    [expr {0.5 + $input_n_width / 2}] [expr {[lindex $bias_box 3] + $input_n_height / 2}]]
+    [expr {0.5 + $input_n_width / 2}] [expr {[lindex $bias_box 3] + 0.6 + $input_n_height / 2}]]
 
 # draw the PMOS inputs in their own well on vtop
 lassign [centroid_nets xpa xpb {outn outp} {vgp vgn} vtop] diffusions gates
@@ -486,7 +486,7 @@ set input_p_box [row input_p {*}$input_p_unit $diffusions $gates vtop \
 # draw the CMFB pairs, one well for each tail
 lassign [centroid_nets xsb xrb {dump cmctl} {sensen vcm} tailb] diffusions gates
 lassign [ring_size {*}$cmfb_unit [llength $gates]] cmfb_width cmfb_height
-set cmfb_left [expr {[lindex $bias_box 2] + 2.5}]
+set cmfb_left [expr {max([lindex $bias_box 2], [lindex $input_n_box 2], [lindex $input_p_box 2]) + 2.5}]
 set cmfb_x [expr {$cmfb_left + $cmfb_width / 2}]
 foreach {net offset} $cmfb_offset {
     set trunk_x($net) [expr {$cmfb_left + $offset}]

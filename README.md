@@ -122,8 +122,9 @@ make test    # the tests: pytest, then signoff run on every configuration in sig
 | rst | input | digital | integrator reset, active high, re-timed inside the macro on the falling clock edge |
 | bit | output | digital | modulator output, re-timed on the falling clock edge, one value per period |
 
-vcm is 0.60 V. The OTA needs Vgs,n + 0.1 V <= vcm <= vdd - 0.1 V - Vsg,p at 0.5 uA per
-inverter. At ss_cold the inverter's operating point gives Vgs,n = 0.466 V and
+vcm is 0.60 V. The OTA needs Vgs,n + 0.1 V <= vcm <= vdd - 0.1 V - Vsg,p at its current
+density (0.5 uA per inverter in OTA2, 1 uA in OTA1's devices of twice the width). At
+ss_cold the inverter's operating point gives Vgs,n = 0.466 V and
 Vsg,p = 0.888 V, so vcm must lie between 0.566 V and 0.632 V. At ff_hot the window is
 0.491 V to 1.169 V. 0.60 V sits in the middle of the narrower ss_cold window. Full scale (FS)
 in every figure is the 0.3335 V differential peak, so 1 % FS is 3.335 mV.
@@ -137,7 +138,8 @@ d1 = d2 = 6.67 and d0 = 0.875, and each RC placed at 1.20 times T/c.
 
 | Block | File | Contents |
 |---|---|---|
-| ota | `circuits/ota.spice` | two inverters between a shared top mirror and a bottom sink that the CMFB drives |
+| ota | `circuits/ota.spice` | integrator 2's OTA: two inverters at 0.5 uA each between a shared top mirror and a bottom sink that the CMFB drives |
+| ota1 | `circuits/ota1.spice` | integrator 1's OTA: the same circuit with every device twice as wide, 1 uA per inverter, for 30 dB of loaded gain at ff_hot |
 | cmfb | `circuits/cmfb.spice` | one lvt PMOS pair for each output against vcm, setting the bottom sink |
 | bias | `circuits/bias.spice` | ibias diode, PMOS gate line, start-up kick, power-down clamps |
 | integrator_core | `circuits/integrator_core.spice` | ota, cmfb and bias of integrator 1, drawn by `layout/integrator_core.tcl` (`make layout`) |
