@@ -2,18 +2,18 @@
 .subckt bias vdd vss ibias pd pdb pbias
 
 * input diode
-xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3 ; 4 fingers of 8/4, weak inversion
+xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=2 ad=9.28 as=9.28 pd=65.2 ps=65.2 ; 2 fingers of 16/4, weak inversion
 
 * PMOS reference branch
-xnref pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3 ; the diode's twin, 0.5 uA
-xpref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=4 nf=16 ad=37.1 as=37.1 pd=265.3 ps=265.3 ; 16 fingers of 8/4, 0.5 uA, the unit of every PMOS mirror
+xnref pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=2 ad=9.28 as=9.28 pd=65.2 ps=65.2 ; the diode's twin, 0.5 uA
+xpref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=4 nf=8 ad=37.1 as=37.1 pd=260.6 ps=260.6 ; 8 fingers of 16/4, 0.5 uA; 16/4 is the unit finger of every PMOS mirror
 
 * start-up kick
 * The PMOS gate line holds about 7 pF across both integrators, which the 0.5 uA reference
 * alone slews from vdd in 13 us. An NMOS pulls it down until a replica of the mirror carries
 * more than the sink's current, which then flips the inverter and turns the kick off.
-xreplica kickon pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 ; 2 fingers of 8/4, 62 nA when settled
-xsink kickon ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 31 nA, half the replica's settled current
+xreplica kickon pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=2 ad=9.28 as=9.28 pd=65.2 ps=65.2 ; 2 fingers of 16/4, the fewest a shared row takes, 125 nA when settled
+xsink kickon ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 62 nA, half the replica's settled current
 xkickclamp kickon pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; kick armed at wake-up
 xinvp kickgate kickon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinvn kickgate kickon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -2,16 +2,16 @@
 .subckt cmfb vdd vss sensep sensen vcm pbias pd cmctl
 
 * tail sources, one for each pair
-xtaila taila pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=8 ad=18.6 as=18.6 pd=132.6 ps=132.6 ; 8 fingers of 8/4, 0.25 uA
-xtailb tailb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=8 ad=18.6 as=18.6 pd=132.6 ps=132.6 ; 8 fingers of 8/4, 0.25 uA
+xtaila taila pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=4 ad=18.6 as=18.6 pd=130.3 ps=130.3 ; 4 fingers of 16/4, 0.25 uA
+xtailb tailb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=4 ad=18.6 as=18.6 pd=130.3 ps=130.3 ; 4 fingers of 16/4, 0.25 uA
 
 * one pair for each output against vcm
 * Each output has its own pair so that a differential swing moves the two pairs in opposite
 * directions and cancels in the sum; one shared tail would shift the CM with the swing squared.
-xsa dump sensep taila taila sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2 ; lvt keeps the tails out of triode at ss_cold, 48 um2 for a CM offset sigma under 1 mV
-xra cmctl vcm taila taila sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2
-xsb dump sensen tailb tailb sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2
-xrb cmctl vcm tailb tailb sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.2 ps=49.2
+xsa dump sensep taila taila sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=13.92 as=13.92 pd=98.3 ps=98.3 ; lvt keeps the tails out of triode at ss_cold; 96 um2, as 48 um2 left the settled CM over 30 samples up to 6.6 mV off
+xra cmctl vcm taila taila sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=13.92 as=13.92 pd=98.3 ps=98.3
+xsb dump sensen tailb tailb sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=13.92 as=13.92 pd=98.3 ps=98.3
+xrb cmctl vcm tailb tailb sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=4 ad=13.92 as=13.92 pd=98.3 ps=98.3
 
 * sense-side diode
 * The sense drains would otherwise sit at vss, about 0.4 V below the reference drains,

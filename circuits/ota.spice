@@ -3,10 +3,10 @@
 
 * top mirror source
 * The sink runs with about 190 mV across it against its CMFB diode's 510 mV and carries about
-* 3 % less than four times the diode's current. One of the top mirror's 32 fingers is off, so
-* the CMFB balances with its outputs at vcm instead of about 2.6 mV above it.
-xtop vtop pbias vdd vdd sky130_fd_pr__pfet_01v8 w=248 l=4 nf=31 ad=71.92 as=71.92 pd=514.0 ps=514.0 ; 31 fingers of 8/4, 0.97 uA, keeps 98 % of its current at 100 mV, slow and cold
-xtopoff vtop vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; the off finger, drawn in the top mirror's rows
+* 3 % less than four times the diode's current. The top mirror is 31/32 of sixteen unit
+* fingers (as if one finger in 32 were off, as drawn in OTA1), so the CMFB balances with its
+* outputs at vcm instead of about 2.6 mV above it. This OTA is not drawn.
+xtop vtop pbias vdd vdd sky130_fd_pr__pfet_01v8 w=248 l=4 nf=16 ad=71.92 as=71.92 pd=505.3 ps=505.3 ; 16 fingers of 15.5/4, 0.97 uA, keeps 98 % of its current at 100 mV, slow and cold
 
 * inverter driving outn
 xpa outn inp vtop vtop sky130_fd_pr__pfet_01v8 w=90 l=0.72 nf=10 ad=26.1 as=26.1 pd=185.8 ps=185.8 ; 65 um2 for 0.7 mV offset sigma, short L keeps Vsg near 0.89 V at ss_cold

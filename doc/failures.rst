@@ -380,15 +380,12 @@ OTA1's loaded gain at twice the current
    the load; 0.5 uA per inverter into about 0.95 Mohm a side gives 27 to 28 dB.
 :Fix: integrator 1 has an OTA of its own, ``ota1``, with every device twice the width of
    integrator 2's OTA: 1 uA per inverter at the same current density, so Vgs, the mirror
-   drops and the mirror compliance stay as they were. The top mirror has 62 fingers on and
-   two off, the sink 16 fingers against the CMFB's two-finger diode. Integrator 1's CM
-   loop crosses at about 330 kHz with 68 to 76 deg. The drawn core grew to 121.9 x 93.8 um;
-   the NMOS input row, now wider than the bias row, is placed 0.6 um above it instead of
-   sharing its guard ring, whose contacts no longer lined up (licon.2). Power rises by about
-   1.8 uW.
+   drops and the mirror compliance stay as they were. The top mirror has 31 fingers of
+   16/4 um on and one off, the sink 16 fingers of 8/8 um against the CMFB's two-finger
+   diode. Power rises by about 1.9 uW.
 :Run: ``signoff sim signoff/modulator.toml stability`` at the three corners with 10 samples
-   each: OTA1 33.6, 34.3 and 32.4 dB; OTA2 31.7, 32.7 and 30.3 dB; ``signoff run
-   signoff/integrator_core.toml`` ended SIGNOFF PASS on the redrawn core.
+   each, on the final core (next entries): OTA1 33.6, 34.3 and 32.4 dB; OTA2 31.7, 32.7
+   and 30.4 dB at tt, ss_cold and ff_hot.
 
 Integrator 2's CM margin after OTA1 was doubled
 -----------------------------------------------
@@ -408,3 +405,36 @@ Integrator 2's CM margin after OTA1 was doubled
 :Run: variants of the ff_hot stability deck outside sign-off (caps of 0.3 and 1 pF to vss,
    MIM 10, 12, 14 and 16 um square, feed-forward of 50 and 150 fF), then ``signoff sim
    signoff/modulator.toml stability`` at the three corners with 10 samples each.
+
+Drawn core too slow to simulate
+-------------------------------
+:Symptom: the doubled OTA1, drawn with 8 um fingers, extracted to 227 devices, and a
+   144-period cut of the tran deck at tt spent 124 of its 174 s of CPU loading device
+   models; the whole record would have taken well over the 20 minutes of its budget.
+:Cause: each finger is a device to ngspice, and the core's fingers were two thirds of the
+   whole circuit's transistors.
+:Fix: the PMOS mirrors (bias reference, top mirror, CMFB tails and the kick's replica), the
+   bias diode and its twin, and the input devices use fingers twice as wide (16/4, 18/0.72
+   and 16/4 um) and half as many, in two mirror rows instead of four, which keeps one pair of
+   each CMFB tail in each row. The kick's replica became two 16/4 fingers (125 nA), so its
+   sink doubled to 4/4 um to keep the half-current threshold. The extraction has 139
+   devices, and the same cut took 97 s, 67 s of it loading models. The core is 121.9 x
+   115.5 um. Integrator 2's OTA, which is not drawn, has its top mirror as sixteen fingers of
+   15.5/4 um, 31/32 of sixteen units, so that it mirrors the 16 um unit without a width
+   offset; with 8 um fingers against the 16 um unit its settled CM had moved to 5.1 mV.
+:Run: the 144-period cut of the tran deck at tt before and after, outside sign-off, with
+   ``rusage all``; ``signoff run signoff/integrator_core.toml`` ended SIGNOFF PASS.
+
+Settled CM over mismatch at the edge of its row
+-----------------------------------------------
+:Symptom: with the redrawn core, integrator 1's settled CM over the 10 samples reached 5.55,
+   5.40 and 6.61 mV at tt, ss_cold and ff_hot (three of 30 outside 5 mV); with the same
+   circuit drawn in 8 um fingers, 3.79, 3.57 and 4.92 mV.
+:Cause: the CM error over mismatch is mostly the offset of the two CMFB pairs, 48 um2 each
+   device, about 1 mV of sigma on the CM. The redrawn core draws other samples, and the worst
+   of 30 moved from 4.9 to 6.6 mV: the row had no margin to begin with.
+:Fix: the CMFB pair devices are 48/2 um (96 um2, four fingers of 12/2), which cuts that sigma
+   by the square root of two. The larger sense gates load the outputs: integrator 1's CMFB
+   margin is 63 to 71 deg, integrator 2's 71 to 75 deg.
+:Run: ``signoff sim signoff/modulator.toml stability`` at the three corners with 10 samples:
+   integrator 1 worst 2.83, 2.66 and 3.90 mV; integrator 2 worst 1.66, 1.80 and 2.42 mV.

@@ -1,11 +1,11 @@
 # Integrator core layout
 
 # device sizes: model, total width, length, fingers
-set device(xdiode) {nfet_01v8 32 4 4}
-set device(xnref) {nfet_01v8 32 4 4}
-set device(xpref) {pfet_01v8 128 4 16}
-set device(xreplica) {pfet_01v8 16 4 2}
-set device(xsink) {nfet_01v8 2 4 1}
+set device(xdiode) {nfet_01v8 32 4 2}
+set device(xnref) {nfet_01v8 32 4 2}
+set device(xpref) {pfet_01v8 128 4 8}
+set device(xreplica) {pfet_01v8 32 4 2}
+set device(xsink) {nfet_01v8 4 4 1}
 set device(xkickclamp) {nfet_01v8 0.42 0.5 1}
 set device(xinvp) {pfet_01v8 0.42 0.15 1}
 set device(xinvn) {nfet_01v8 0.42 0.5 1}
@@ -13,18 +13,18 @@ set device(xkick) {nfet_01v8 0.42 1 1}
 set device(xkickpd) {nfet_01v8 0.42 0.5 1}
 set device(xpdn) {nfet_01v8 0.84 0.15 1}
 set device(xpdp) {pfet_01v8 0.84 0.15 1}
-set device(xtop) {pfet_01v8 496 4 62}
-set device(xpa) {pfet_01v8 180 0.72 20}
-set device(xpb) {pfet_01v8 180 0.72 20}
-set device(xna) {nfet_01v8_lvt 64 4 8}
-set device(xnb) {nfet_01v8_lvt 64 4 8}
+set device(xtop) {pfet_01v8 496 4 31}
+set device(xpa) {pfet_01v8 180 0.72 10}
+set device(xpb) {pfet_01v8 180 0.72 10}
+set device(xna) {nfet_01v8_lvt 64 4 4}
+set device(xnb) {nfet_01v8_lvt 64 4 4}
 set device(xbot) {nfet_01v8 128 8 16}
-set device(xtaila) {pfet_01v8 64 4 8}
-set device(xtailb) {pfet_01v8 64 4 8}
-set device(xsa) {pfet_01v8_lvt 24 2 2}
-set device(xra) {pfet_01v8_lvt 24 2 2}
-set device(xsb) {pfet_01v8_lvt 24 2 2}
-set device(xrb) {pfet_01v8_lvt 24 2 2}
+set device(xtaila) {pfet_01v8 64 4 4}
+set device(xtailb) {pfet_01v8 64 4 4}
+set device(xsa) {pfet_01v8_lvt 48 2 4}
+set device(xra) {pfet_01v8_lvt 48 2 4}
+set device(xsb) {pfet_01v8_lvt 48 2 4}
+set device(xrb) {pfet_01v8_lvt 48 2 4}
 set device(xds) {nfet_01v8 16 8 2}
 set device(xd) {nfet_01v8 16 8 2}
 set device(xpd) {nfet_01v8 0.42 0.5 1}
@@ -41,7 +41,7 @@ array set gate {
 
 # mirror devices with off fingers: that many of their pairs have one finger off, its gate
 # on the source, drawn as the circuit's xtopoff
-array set half_pair {xtop 2}
+array set half_pair {xtop 1}
 
 # small devices, bottom to top: drain, source and gate
 set small_nmos {
@@ -58,11 +58,12 @@ set small_pmos {
     xpdp {pbias vdd pdb}
 }
 
-# met3 trunks, left to right: over the input rows, over the bias row, over the
-# CMFB pairs and over the small devices, each from the left edge of its group
+# met3 trunks: over the input and bias rows, 3 um apart, the bias row's between and right of
+# the input rows' (which run over the bias row too); then over the CMFB pairs and over the
+# small devices, each from the left edge of its group
 array set trunk_x {
     vtop 2.0 outn 5.0 vgp 8.0 vgn 14.0 outp 17.0 vbot 20.0
-    pbias 27.0 ibias 39.0 vss 42.0
+    pbias 11.0 ibias 23.0 vss 26.0
 }
 set cmfb_offset {taila 1.5 tailb 3.5 dump 5.5 cmctl 7.5 sensep 9.5 sensen 11.5 vcm 13.5}
 set column_offset {
@@ -498,7 +499,7 @@ set cmfb_a_box [row cmfb_a {*}$cmfb_unit $diffusions $gates taila \
     $cmfb_x [expr {[lindex $cmfb_b_box 3] + 2.0 + $cmfb_height / 2}]]
 
 # draw the PMOS mirror rows at the top
-set mirror_rows [mirror_rows {xtop xpref xtaila xtailb xreplica} 4]
+set mirror_rows [mirror_rows {xtop xpref xtaila xtailb xreplica} 2]
 set length [tcl::mathfunc::max {*}[lmap sequence $mirror_rows {llength $sequence}]]
 lassign [ring_size {*}$pmos_unit [expr {2 * $length + 2}]] mirror_width mirror_height
 set mirror_bottom [expr {max([lindex $input_p_box 3], [lindex $cmfb_a_box 3]) + 2.0}]
