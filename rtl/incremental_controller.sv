@@ -1,5 +1,6 @@
 // Incremental conversion controller
 `timescale 1ns / 1ps
+`default_nettype none
 
 module incremental_controller #(
     parameter int Length = 256,
@@ -99,3 +100,5 @@ module incremental_controller #(
   assign result = clear_n ? result_q : '0;
 
 endmodule
+
+`default_nettype wire

@@ -61,6 +61,9 @@ SNDR holds quantization and distortion, not circuit noise. The model rows are no
 | Direct-path step at T/2 | over its final value, kickback included | 0.998 | 1.008 | 0.988 | at least 0.95 | summer |
 | DAC edge | after the falling clock edge at the pin | 2.3 ns | 3.9 ns | 1.6 ns | at most 5 ns | summer |
 | Comparator decision | 100 uV input | 1.8 ns | 20.0 ns | 0.8 ns | at most 400 ns | comparator |
+| Controller layout | stock OpenROAD flow on sky130hd, DRC violations after detailed routing | 0 | | | 0 | flow |
+| Controller slack | worst of the slow and fast Liberty corners with 5 % derates, setup and hold | 912.4 ns, 0.156 ns | | | at least 0 | flow |
+| Controller bench | failed checks around the model; unknown outputs after reset in Icarus | | | | 0, 0 | controller (waits for the model) |
 | SNDR, model | every corner | | | | at least 55 dB | not built yet |
 | Model against transistors | +0.2 FS conversion | | | | at most 0.5 % FS | not built yet |
 
@@ -102,7 +105,8 @@ make test    # the tests: pytest, then signoff run on every configuration in sig
 |---|---|
 | `signoff` | the project's sign-off command, which runs every bench at every corner and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. |
 | ngspice 45 with XSPICE d_cosim | every simulation; the controller runs inside it through Icarus |
-| Icarus Verilog (iverilog) | builds the incremental controller for d_cosim |
+| Icarus Verilog (iverilog) | builds the incremental controller for d_cosim, its reset test and its bench around the model |
+| OpenROAD flow scripts at `$FLOW_HOME`, with Yosys and OpenROAD | place and route the controller on sky130hd (`flow/`) |
 | Magic | draws integrator 1's core from the kit's device generators (`make layout`) |
 | KLayout with its Python module | renders the layout picture (`make layout-picture`); signoff runs the kit's DRC deck in it |
 | SKY130 PDK (sky130A) under `$PDK_ROOT` | device models and standard cells |
@@ -205,10 +209,36 @@ extracted layouts.
 | comparator | clock gate and comparator, +/-100 uV | all | 31 to 43 s |
 | retimer | power-down forcing and release of the re-timer | all | 14 to 18 s |
 | controller_cosim | controller in d_cosim against a known bit pattern | all | 118 to 128 s |
+| controller | Icarus reset test of the controller, then the controller around the model (`rtl/tb/`) | once | 0.3 s with an ideal stand-in outside the repository in place of the model; not run on the model yet |
+| flow | the controller through the stock OpenROAD flow on sky130hd (`flow/`) | once, slow and fast Liberty inside | 187 s |
 | core_wakeup, core_offset | integrator core alone (run with `signoff sim` while designing) | | |
 
 The CPU times are from the same whole run, in which eight runs shared eight cores. The whole
-run took 28 minutes.
+run took 28 minutes. The controller and flow rows are not from that run: the flow's time is
+from its own `signoff sim` run on this revision, and the controller bench has not run on the
+model yet.
+
+The controller has two benches of its own, both run once since no corner bears on them.
+`controller` (`benches/controller_bench.py`) first runs the reset test
+(`rtl/tb/controller_reset_tb.sv`): two instances, one cleared by reset_n and one by pd alone,
+with every input known, driven through reset, power-down during a conversion and during the
+wake-up hold; it counts the output bits that are ever X or Z after the clear
+(`unknown_outputs`). It then runs the self-checking bench (`rtl/tb/controller_tb.sv`): the
+controller converts the bitstream of the model's top module `ctsdm_model` (ideal parameters in
+`tests/cases/model_params_ideal.txt`) for DC inputs from -0.95 to +0.95 FS, back to back, with
+convert dropped in a window and between windows, pd in a window, in the wake-up hold and between
+windows, and reset_n in a window. A reference of the sequence in Incremental mode gives rst and
+valid at every rising edge, and each code is checked against D = sum of (2N - 2k - 1) b[k] computed from the
+bits that the bench reads off the model in the window; within +/-0.8 FS the code must also read
+the input within 1 % FS. It prints `failures`.
+
+`flow` (`flow/flow.py`) runs the stock flow's Makefile from `$FLOW_HOME` with `flow/config.mk`
+and the SDC `flow/incremental_controller.sdc` in a build folder, on two cores, with
+CORNERS = slow fast: ss at 1.60 V and 100 C, and ff at 1.95 V and -40 C, since the kit has no
+Liberty at the macro's 1.62 V or 1.98 V (1.95 V is its highest). It prints the DRC violations
+left after detailed routing and the worst setup and hold slack of both corners on the extracted
+final layout. pd and reset_n are false paths: they clear at once and their release is re-timed by
+the controller's synchroniser.
 
 The measurement code in `python/ctsdm` (spectrum, SNDR, bit decisions, settling) has its own
 tests in `tests/`. The design review of the plan and its covering runs are in
