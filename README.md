@@ -210,7 +210,7 @@ extracted layouts.
 | retimer | power-down forcing and release of the re-timer | all | 14 to 18 s |
 | controller_cosim | controller in d_cosim against a known bit pattern | all | 118 to 128 s |
 | controller | Icarus reset test of the controller, then the controller around the model (`rtl/tb/`) | once | 0.3 s with an ideal stand-in outside the repository in place of the model; not run on the model yet |
-| flow | the controller through the stock OpenROAD flow on sky130hd (`flow/`) | once, slow and fast Liberty inside | 187 s |
+| flow | the controller through the stock OpenROAD flow on sky130hd (`flow/`) | once, slow and fast Liberty inside | 187 s and 203 s in two runs |
 | core_wakeup, core_offset | integrator core alone (run with `signoff sim` while designing) | | |
 
 The CPU times are from the same whole run, in which eight runs shared eight cores. The whole
