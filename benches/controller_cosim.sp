@@ -94,6 +94,8 @@ cr0 r0 0 3f
 
 .control
 set num_threads=1
+* keep trtol at 7, which ngspice lowers to 1 for XSPICE 'A' devices (see the incremental bench)
+set xtrtol=7
 save clk_buffered bit_source rst valid r17 r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
 tran 10n 1.04m
 

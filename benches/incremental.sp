@@ -56,6 +56,10 @@ crst rst 0 5f
 .tran 10n 566u 0 200n
 .control
 set num_threads=1
+* The bridges and the controller are XSPICE 'A' devices, for which ngspice lowers trtol from
+* 7 to 1 for the whole circuit: seven times tighter truncation control on the analog part than
+* in the tran bench, and 2.6 times its CPU time a period. Keep the default, as tran has it.
+set xtrtol=7
 save rst valid r17 r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 v(xdut.x1.vg1p) v(xdut.x1.vg1n)
 run
 

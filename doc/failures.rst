@@ -438,3 +438,19 @@ Settled CM over mismatch at the edge of its row
    margin is 63 to 71 deg, integrator 2's 71 to 75 deg.
 :Run: ``signoff sim signoff/modulator.toml stability`` at the three corners with 10 samples:
    integrator 1 worst 2.83, 2.66 and 3.90 mV; integrator 2 worst 1.66, 1.80 and 2.42 mV.
+
+Incremental bench slower a period than the tran bench
+-----------------------------------------------------
+:Symptom: one incremental conversion (290 periods with the wake-up) took 577 s of CPU at tt,
+   about 2 s a period, where the tran bench takes about 0.7 s a period on the same circuit.
+   The 14 incremental runs of a CI run held the cores long enough that tran at ss_cold and
+   ff_hot started only about 18 minutes in.
+:Cause: ngspice lowers trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE
+   'A' device ("Reducing trtol to 1 for xspice 'A' devices" in the log); the bridges and the
+   controller in d_cosim are such devices, so the analog part ran with a truncation control
+   seven times tighter than in the tran bench.
+:Fix: ``set xtrtol=7`` in the control section of the incremental and controller_cosim
+   benches, which keeps the default, as in every other bench.
+:Run: ``signoff sim signoff/modulator.toml incremental --corner tt --samples 0``: 245 s and
+   253 s of CPU (577 s and 540 s before), the same codes (13120 and 13116, 0.0195 and
+   0.0134 % FS); ``controller_cosim`` at tt still gives controller_ok 1.
