@@ -42,31 +42,35 @@ SNDR holds quantization and distortion, not circuit noise. The model rows are no
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Run (bench) |
 |---|---|---|---|---|---|---|
-| SNDR, transistors | -5 dBFS, 1 kHz, 2048 periods | 69.84 dB | 67.98 dB | 68.15 dB | at least 55 dB at tt, project row 58 dB at every corner | tran |
-| Internal reset peak | same run, rst pin low | 29 uV | 17 uV | 37 uV | at most 0.1 V (project row) | tran |
-| Power | vdd times supply, ibias and reference currents | 8.26 uW | 8.25 uW | 9.31 uW | at most 40 uW at tt | tran |
-| Incremental error | +0.2 FS, 256 periods, from power-down | 0.011 % FS | | | at most 2 % FS | incremental |
-| Incremental error, mismatch | 10 samples at tt, worst | 0.82 % FS | | | at most 2 % FS | incremental |
-| Wake-up | supply ramp with pd high; pd asserted while running | 6.35 us | 6.59 us | 6.35 us | at most 20 us | wakeup |
-| Core wake-up | core current within 2 %, output CM within 10 mV | 5.35 us, 2.40 us | 5.55 us, 2.41 us | 5.37 us, 2.32 us | | core_wakeup |
-| Power-down current | clock running, analog and macro logic | | | 5.3 nA (4.7 + 0.5) | at most 200 nA at ff_hot | powerdown |
-| CMFB phase margin | integrator 1 (extracted), integrator 2 | 90.1 deg, 69.7 deg | 92.8 deg, 78.6 deg | 90.3 deg, 63.1 deg | at least 55 deg | stability |
-| Differential loop phase margin | both integrators, each loaded by its next stage | 91.0 deg or more | 90.7 deg or more | 91.7 deg or more | at least 55 deg | stability |
-| Settled output CM against vcm | integrator 1, integrator 2 | 0.67 mV, 0.66 mV | 0.41 mV, 0.73 mV | 1.83 mV, 1.53 mV | at most 5 mV (project row) | stability |
-| Settled output CM, mismatch | 10 samples, worst of integrator 1, integrator 2 | 3.38 mV, 3.31 mV | 3.15 mV, 3.39 mV | 4.53 mV, 4.13 mV | at most 5 mV (project row) | stability |
-| Mirror drops | OTA2 top, bottom | 392 mV, 189 mV | 140 mV, 156 mV | 675 mV, 232 mV | | stability |
+| SNDR, transistors | -5 dBFS, 1 kHz, 2048 periods | 67.48 dB | 65.99 dB | 68.44 dB | at least 55 dB at tt, project row 58 dB at every corner | tran |
+| Internal reset peak | same run, rst pin low | 16 uV | 19 uV | 20 uV | at most 0.1 V (project row) | tran |
+| Power | vdd times supply, ibias and reference currents | 10.04 uW | 9.64 uW | 11.32 uW | at most 40 uW at tt | tran |
+| Incremental error | +0.2 FS, 256 periods, from power-down | 0.020 % FS | 0.075 % FS | 0.011 % FS | at most 2 % FS | incremental |
+| Incremental error, mismatch | 10 samples at tt, worst | 0.48 % FS | | | at most 2 % FS | incremental |
+| Wake-up | supply ramp with pd high; pd asserted while running | 8.06 us | 8.79 us | 8.06 us | at most 20 us | wakeup |
+| Core wake-up | core current within 2 %, output CM within 10 mV | 7.15 us, 4.19 us | 7.77 us, 4.86 us | 7.04 us, 3.79 us | | core_wakeup (a) |
+| Power-down current | clock running, analog and macro logic | | | 5.3 nA (4.8 + 0.5) | at most 200 nA at ff_hot | powerdown |
+| CMFB phase margin | integrator 1 (extracted), integrator 2 | 64.3 deg, 73.6 deg | 70.9 deg, 74.9 deg | 63.0 deg, 71.3 deg | at least 55 deg | stability |
+| Differential loop phase margin | both integrators, each loaded by its next stage | 88.3 deg or more | 88.1 deg or more | 88.7 deg or more | at least 55 deg | stability |
+| Settled output CM against vcm | integrator 1, integrator 2 | 0.68 mV, 0.49 mV | 0.47 mV, 0.57 mV | 1.80 mV, 1.32 mV | at most 5 mV (project row) | stability |
+| Settled output CM, mismatch | 10 samples, worst of integrator 1, integrator 2 | 2.83 mV, 1.66 mV | 2.66 mV, 1.80 mV (a) | 3.90 mV, 2.42 mV (a) | at most 5 mV (project row) | stability |
+| Mirror drops | OTA2 top, bottom (OTA1 runs at the same current density) | 391 mV, 189 mV | 140 mV, 156 mV | 675 mV, 231 mV | | stability |
 | Mirror compliance | current at 100 mV over current at 200 mV, top, bottom | | 98.19 %, 97.36 % | | at least 98 % (project rows, bottom out of reach) | mirror |
-| Loaded DC gain | OTA1, OTA2 | 28.6 dB, 31.7 dB | 29.5 dB, 32.7 dB | 27.3 dB, 30.3 dB | target 30 dB | stability |
-| OTA1 offset, mismatch | 10 samples at tt, standard deviation | 0.36 mV | | | target 0.7 mV | core_offset |
+| Loaded DC gain | OTA1 (1 uA per inverter), OTA2 (0.5 uA) | 33.6 dB, 31.7 dB | 34.3 dB, 32.7 dB | 32.4 dB, 30.4 dB | target 30 dB | stability |
+| OTA1 offset, mismatch | 10 samples at tt, standard deviation | 0.35 mV | | | target 0.7 mV | core_offset (a) |
 | Direct-path step at T/2 | over its final value, kickback included | 0.998 | 1.008 | 0.988 | at least 0.95 | summer |
 | DAC edge | after the falling clock edge at the pin | 2.3 ns | 3.9 ns | 1.6 ns | at most 5 ns | summer |
 | Comparator decision | 100 uV input | 1.8 ns | 20.0 ns | 0.8 ns | at most 400 ns | comparator |
 | SNDR, model | every corner | | | | at least 55 dB | not built yet |
 | Model against transistors | +0.2 FS conversion | | | | at most 0.5 % FS | not built yet |
 
-Every figure in the table comes from a `signoff sim` run on this revision's netlists, with the
-8 cores shared between runs. The tran run took 1221 s, 1431 s and 1251 s of CPU at tt, ss_cold
-and ff_hot. Every bench starts from zero supply and powers the macro up (see the bench fixture):
+Every figure in the table without a mark comes from the whole CI run (`.ci/run`, `make test`)
+on commit bfc3b13, with the 8 cores shared between its runs and three other jobs. Figures marked
+(a) come from `signoff sim signoff/modulator.toml BENCH` on commit 7953d9c, which has the same
+circuits: core_wakeup and core_offset are run only while designing, and the CI run of that
+commit judged the settled CM over mismatch at tt alone (the rows now hold at every corner). The
+tran run took 1516 s, 1536 s and 1340 s of CPU at tt, ss_cold and ff_hot.
+Every bench starts from zero supply and powers the macro up (see the bench fixture):
 solved at full supply, the operating point had false solutions with the summer's resistor
 chains at kilovolts (Design failures, "False operating points fed by the summer's resistor
 chains").
@@ -79,9 +83,9 @@ that CI does not run are in the document Corner crossings (`make crossings`).
 
 ![Spectrum of the transistor-level bitstream at tt](doc/psd_tt.png)
 
-The drawn core of integrator 1 is 87.5 um by 93.2 um (8157 um2). It passes the kit's KLayout
-DRC deck, Magic's DRC and LVS, and its CMFB margin row on the extracted netlist, in
-`signoff run signoff/integrator_core.toml`, which ended SIGNOFF PASS.
+The drawn core of integrator 1 is 121.9 um by 115.5 um (14070 um2). It passes the kit's
+KLayout DRC deck, Magic's DRC and LVS, and its CMFB margin row on the extracted netlist, in
+`signoff run signoff/integrator_core.toml`, which ended SIGNOFF PASS in the same CI run.
 
 ![Layout of integrator 1's core](doc/integrator_core.png)
 
