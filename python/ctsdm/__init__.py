@@ -4,14 +4,18 @@ from .bitstream import (Waveforms, crossings, decisions, mean_absolute_current, 
                         sample_bits)
 from .settling import settling_time, window_means
 from .spectrum import SndrResult, plot_psd, power_spectrum, sndr, window
+from .transfer import Transfer, incremental_code, ota_transfer
 
 __all__ = [
     "SndrResult",
+    "Transfer",
     "Waveforms",
     "crossings",
     "decisions",
+    "incremental_code",
     "mean_absolute_current",
     "mean_current",
+    "ota_transfer",
     "plot_psd",
     "power_spectrum",
     "read_wrdata",

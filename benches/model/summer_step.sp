@@ -1,0 +1,82 @@
+Direct-path step and DAC level at the corner
+.include circuits/comparator.spice
+.include circuits/retimer.spice
+
+* power-up: every source starts at zero and reaches its value at tpower
+.param tpower = 0.4u
+
+* supplies and references, the references through 50 ohm
+vsupply vdd 0 pwl(0 0 {tpower} {vdd})
+vcm cm 0 pwl(0 0 {tpower} 0.6)
+vrefp refp_s 0 pwl(0 0 {tpower} 0.76675)
+rrefp refp_s refp 50
+vrefn refn_s 0 pwl(0 0 {tpower} 0.43325)
+rrefn refn_s refn 50
+
+* clock and control pins through 100 ohm
+vclk clksrc 0 pulse(0 {vdd} 0.5u 5n 5n 971.5625n 1.953125u)
+rclk clksrc clk 100
+vpd pdsrc 0 pwl(0 0 {tpower} {vdd} 3.0u {vdd} 3.005u 0)
+rpd pdsrc pd 100
+vrst rst 0 0
+
+* integrator outputs held by bench sources through 10 kohm
+* x1 carries +0.15 V so the comparator keeps deciding 1 against the direct path, and bit makes a single step.
+vx1p x1psrc 0 pwl(0 0 {tpower} 0.675)
+vx1n x1nsrc 0 pwl(0 0 {tpower} 0.525)
+rx1p x1psrc x1p 10k
+rx1n x1nsrc x1n 10k
+rx2p cm x2p 10k
+rx2n cm x2n 10k
+rvgp cm vgp 10k
+rvgn cm vgn 10k
+
+* loop blocks, wired as at the top level
+xret vdd 0 clk pd rst latp latn gclk bit rsti rstib pdi pdib dsel dselb retimer
+xdac vdd 0 refp refn dsel dselb dacp dacn vgn vgp dac
+xsum 0 x1p x1n x2p x2n dacn dacp sump sumn summer
+xcmp vdd 0 gclk pdi sump sumn latp latn comparator
+
+* next-stage loads of the re-timer
+clbit bit 0 20f
+clrsti rsti 0 10f
+clrstib rstib 0 10f
+clpdi pdi 0 10f
+clpdib pdib 0 10f
+
+.control
+set num_threads=1
+option reltol=1e-4
+save v(clk) v(sump) v(sumn) v(dacp) v(dacn) v(vdd)
+tran 1n 18.5u 0 10n
+let half = v(vdd)[length(v(vdd))-1]/2
+let sum = v(sump) - v(sumn)
+let dac = v(dacp) - v(dacn)
+
+* DAC edge at the falling clock edge after pd falls
+meas tran tfall when v(clk)=$&half fall=2
+meas tran tdac when v(dacp)=0.6 cross=1 td=3.1u
+let dac_delay = tdac - tfall
+echo "dac_delay = $&dac_delay"
+
+* step sampled at the next strobe, over its final value eight periods later
+* Sample 3 ns ahead of each clock crossing, where the clock edge starts, because the strobe kicks the sum at once.
+meas tran trise when v(clk)=$&half rise=3
+meas tran trise_last when v(clk)=$&half rise=10
+let tbefore = tfall - 3n
+let tsample = trise - 3n
+let tfinal = trise_last - 3n
+meas tran sum_before find sum at=$&tbefore
+meas tran sum_sample find sum at=$&tsample
+meas tran sum_final find sum at=$&tfinal
+let step_half = (sum_sample - sum_before)/(sum_final - sum_before)
+echo "step_half = $&step_half"
+
+* DAC level, half the change from bit 0 to bit 1
+let tlevel = tfall - 20n
+meas tran dac_before avg dac from=2.5u to=$&tlevel
+meas tran dac_after avg dac from=16u to=18u
+let vdac = (dac_after - dac_before) / 2
+echo "vdac = $&vdac"
+.endc
+.end
