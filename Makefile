@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/modulator.toml
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl tran test pytest signoff layout layout-picture crossings clean
+.PHONY: all venv rtl tran test pytest signoff layout layout-picture crossings model-sweep datasheet clean
 
 all: tran
 
@@ -72,6 +72,15 @@ build/crossings/%.log:
 	mv $@.part $@; \
 	echo "crossings: $$bench at $$corner done"; \
 	grep -E "^(row |exit status)" $@ | sed "s/^/  $$bench $$corner: /"
+
+# outside CI: the model over RC scale and clock duty, into doc/model_sweep.rst and its plot
+MODEL_PARAMS ?= tests/cases/model_params_ideal.txt
+model-sweep: venv
+	$(VENV)/bin/python model/sweep.py --params $(MODEL_PARAMS) --jobs 2
+
+# the datasheet, from the results of a whole sign-off run in build/signoff (make signoff)
+datasheet:
+	$(PYTHON) doc/datasheet.py --run build/signoff --out doc/datasheet.rst
 
 test: pytest signoff
 

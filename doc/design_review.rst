@@ -32,16 +32,18 @@ pending list.
      - Costs SNDR margin at ff_hot
      - R1, Rdac and R2 in res_high_po, RC placed at 1.10 times T/c; the summer keeps
        res_xhigh_po because only its ratios count.
-     - Model ``sndr_db`` at ff_hot and ss_cold and an offline RC sweep. The model is not built
-       yet, so this run is pending.
+     - Model ``sndr_db`` at ff_hot and ss_cold, pending with the model bench, and the offline
+       sweep of RC from 0.75 to 1.3 (``make model-sweep``, document Model sweep), run so far
+       on the ideal parameter file only.
    * - 3
      - A port duty of 45 to 55 % moves the DAC edge by up to 98 ns, which costs about 2 dB at
        low RC.
      - Costs SNDR margin
      - Clock duty held to 48 to 52 %, excess delay defined as the clock high time, DAC edge
        within 5 ns of the falling edge.
-     - Offline model sweep at 48 and 52 % duty (pending with the model); the row
-       ``dac_edge`` holds the DAC edge within 5 ns of the falling clock edge at every corner.
+     - Offline model sweep at 48, 50 and 52 % duty (``make model-sweep``, document Model
+       sweep), run so far on the ideal parameter file only; the row ``dac_edge`` holds the DAC
+       edge within 5 ns of the falling clock edge at every corner.
    * - 4
      - A 16 Mohm R0 of poly is a distributed line behind about 1 Mohm and delivers only about
        45 % of the direct-path step by the next sample, about 9 dB of SQNR.

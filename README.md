@@ -99,6 +99,8 @@ On a machine with the tools below, from the repository root:
 ```
 make tran    # main job: the tt transistor run, prints SNDR and power, writes build/psd_tt.png
 make test    # the tests: pytest, then signoff run on every configuration in signoff/
+make model-sweep   # outside CI: the model over RC scale and clock duty (document Model sweep)
+make datasheet     # after a whole sign-off run: the datasheet from its results
 ```
 
 `make test` is what continuous integration runs (`.ci/run`).
