@@ -272,7 +272,11 @@ def folder(where):
 
 
 def extracted_cells(spec_dir, bench, wheres):
-    """(extracted, schematic) project cells of a deck bench, from the first of its runs' cells.spice."""
+    """(extracted cells, schematic cells, co-simulated) of a deck bench, from the first of its runs.
+
+    cells.spice names each library cell with how it was netlisted; the deck (run.sp) shows
+    whether logic runs in d_cosim.
+    """
     for where in wheres:
         path = spec_dir / bench / folder(where) / "cells.spice"
         if path.is_file():
@@ -282,7 +286,10 @@ def extracted_cells(spec_dir, bench, wheres):
                     extracted.append(match[1])
                 elif match := re.fullmatch(r"\* (\w+)", line):
                     schematic.append(match[1])
-            return extracted, schematic
+            deck = path.with_name("run.sp")
+            if not deck.is_file():
+                raise DatasheetError(f"{deck}: no such file")
+            return extracted, schematic, "d_cosim" in deck.read_text(errors="replace")
     raise DatasheetError(f"no cells.spice in {spec_dir / bench} for {', '.join(wheres)}")
 
 
@@ -296,12 +303,12 @@ def typical_corner(config):
     return typical[0]
 
 
-def conditions(row, corners):
-    """The conditions of a row: its corners, changed conditions and samples."""
+def conditions(row, typical):
+    """The conditions of a row: its corners, changed conditions and samples (at the typical corner unless named)."""
     named = row.get("corners") or []
     words = []
     if row.get("samples"):
-        words.append(f"{row['samples']} mismatch samples at {', '.join(named) or corners[0]}")
+        words.append(f"{row['samples']} mismatch samples at {', '.join(named) or typical}")
         if row.get("statistic", "worst") != "worst":
             words.append(f"{row['statistic']} of the samples")
     else:
@@ -321,8 +328,8 @@ def summary(row, values, typical):
     note = ""
     if at_typical:
         typ = at_typical[0]
-    elif row.get("samples") and all(where.startswith(f"{typical} sample ") for where, _, _ in values):
-        typ, note = statistics.fmean(numbers), "mean"
+    elif samples := [value for where, value, _ in values if where.startswith(f"{typical} sample ")]:
+        typ, note = statistics.fmean(samples), "mean"
     else:
         typ = None
     return min(numbers), typ, max(numbers), note
@@ -331,6 +338,8 @@ def summary(row, values, typical):
 def source_of(config_name, row, values, spec_dir, benches):
     bench = row["figure"].split(".", 1)[0]
     entry = benches.get(bench)
+    if entry is None and not values:
+        return COMMAND_SOURCES.get(bench, "")  # a row whose bench is not built yet
     if entry is None:
         raise DatasheetError(f"{config_name}: the row {row['name']} names bench {bench}, which is not in the configuration")
     if "command" in entry:
@@ -342,11 +351,12 @@ def source_of(config_name, row, values, spec_dir, benches):
     netlists = {netlist for _, _, netlist in values}
     if netlists == {"layout"}:
         return "extracted layout"
-    extracted, schematic = extracted_cells(spec_dir, bench, [where for where, _, _ in values])
+    extracted, schematic, cosim = extracted_cells(spec_dir, bench, [where for where, _, _ in values])
     own = [cell for cell in extracted if not cell.startswith("sky130_fd_sc_")]
-    if own:
-        return f"extracted layout of {', '.join(own)}, schematics of the other blocks"
-    return "schematic"
+    if cosim and not own and not schematic:
+        return "controller RTL in d_cosim, kit cells extracted"
+    words = f"extracted layout of {', '.join(own)}, schematics of the other blocks" if own else "schematic"
+    return words + ", controller RTL in d_cosim" * cosim
 
 
 def limit_text(row):
@@ -368,7 +378,6 @@ def number(value, note=""):
 
 def rows_of(config_name, config, table, values, spec_dir, pending):
     typical = typical_corner(config)
-    corners = [corner["name"] for corner in config["corner"]]
     benches = {entry["name"]: entry for entry in config["bench"]}
     found = []
     for row in config["spec"]:
@@ -383,7 +392,7 @@ def rows_of(config_name, config, table, values, spec_dir, pending):
         found.append({
             "config": config_name, "name": row["name"], "about": row.get("about") or row["name"],
             "figure": row["figure"], "bench": row["figure"].split(".", 1)[0], "unit": row.get("unit", ""),
-            "conditions": conditions(row, corners), "least": least, "typ": typ, "greatest": greatest, "note": note,
+            "conditions": conditions(row, typical), "least": least, "typ": typ, "greatest": greatest, "note": note,
             "limit": limit_text(row), "result": result, "pending": reason, "stretch": bool(row.get("stretch")),
             "included": bool(row.get("_included")),
             "source": source_of(config_name, row, numbers, spec_dir, benches),
@@ -424,7 +433,9 @@ def sentence(row):
         return f"{row['about']}: not measured in this run" + (f" ({row['pending']})" if row["pending"] else "") + "."
     unit = f" {row['unit']}" if row["unit"] else ""
     words = [f"{number(row['typ'])}{unit} at tt" + (" (mean of the samples)" if row["note"] else "")] if row["typ"] is not None else []
-    if row["least"] != row["greatest"] or row["typ"] is None:
+    if row["least"] == row["greatest"] and row["typ"] is None:
+        words.append(f"{number(row['least'])}{unit} at {row['conditions']}")
+    elif row["least"] != row["greatest"]:
         words.append(f"{number(row['least'])} to {number(row['greatest'])}{unit} over {row['conditions']}")
     return f"{row['about']}: {', '.join(words)}; limit {row['limit']}{unit}, {row['result']} (``{row['figure']}``)."
 
@@ -491,7 +502,7 @@ def page(commit, run, reports, rows, checks, fixture, corners, cosim, spec_dirs)
     for name, report in reports.items():
         checked, untracked = checks[name]
         lines.append([name, f"``{CONFIGS[name]}``", report["verdict"], f"{checked} inputs match commit {commit[:7]}; "
-                      + (f"{len(untracked)} built files not in git ({', '.join(untracked)})" if untracked else "all in git")])
+                      + (f"built and not in git: {', '.join(untracked)}" if untracked else "all in git")])
     text += list_table("Sign-off run", ["Configuration", "File", "Verdict", "Inputs"], lines)
     text += ["Corners of the run:", ""]
     text += list_table("Corners", ["Corner", "Process", "Supply", "Temperature", "Resistors and capacitors"],
@@ -500,7 +511,7 @@ def page(commit, run, reports, rows, checks, fixture, corners, cosim, spec_dirs)
 
     text += ["Electrical characteristics", "--------------------------", "",
              "Min and max are over every corner, condition and mismatch sample that the row names; Typ is",
-             "the tt corner, or the mean of the samples where a row has only samples at tt. From says",
+             "the tt corner, or the mean of the tt samples where a row has only mismatch samples. From says",
              "which netlists the figure was simulated on: the real-number model, the schematics, or the",
              "extracted layout of integrator 1's core with the other blocks as schematics. Devices are",
              "silent in a transient, so transistor SNDR holds quantization and distortion, not circuit noise.",
@@ -550,16 +561,17 @@ def page(commit, run, reports, rows, checks, fixture, corners, cosim, spec_dirs)
              "the rising edge in the middle of its pulse and reports D = 2 acc2 - acc1, where acc1 is the sum",
              "of the bits (as +1 and -1) and acc2 the sum of acc1. D over the window length squared is the",
              "input over full scale. pd aborts a conversion and holds rst high.", ""]
-    text += [f"- Window: {cosim['window_periods']:g} clock periods; reset between back-to-back windows: "
-             f"{cosim['gap_periods']:g} periods; rst falls {cosim['drop_edge'] - COSIM_PD_EDGE:g} periods after the first rising",
-             f"  clock edge after pd falls (``controller_cosim`` at tt, controller in d_cosim).",
+    text += [f"- Window: {cosim['window_periods']:.2f} clock periods; reset between back-to-back windows:",
+             f"  {cosim['gap_periods']:.2f} periods; rst falls {cosim['drop_edge'] - COSIM_PD_EDGE:.2f} periods after the first rising",
+             "  clock edge after pd falls (``controller_cosim`` at tt, controller in d_cosim).",
              f"- Conversion time: {cosim['window_periods'] * tclk * 1e6:.4g} us of window at the {1e-3 / tclk:.4g} kHz clock."]
     text += [f"- {sentence(row)}" for bench in ("incremental", "controller_cosim", "controller") for row in by_bench.get(bench, [])]
     text += [""]
 
     unmeasured = [row for row in rows if row["result"] == "not measured"]
     text += ["Rows not measured in this run", "-----------------------------", ""]
-    text += [f"- ``{row['config']}:spec:{row['name']}``: {row['pending'] or 'not on the pending list'}" for row in unmeasured] or ["- none"]
+    text += [f"- ``{row['config']}:spec:{row['name']}``: "
+             + (row["pending"] or ("a stretch row" if row["stretch"] else "not on the pending list")) for row in unmeasured] or ["- none"]
     return "\n".join(text) + "\n"
 
 

@@ -12,7 +12,6 @@ import datasheet  # noqa: E402
 from datasheet import DatasheetError, conditions, read_table, read_values, summary  # noqa: E402
 
 VALUES = ROOT / "tests" / "cases" / "datasheet_values.csv"
-CORNERS = ["tt", "ss_cold", "ff_hot"]
 ROWS = [
     {"name": "sndr_transistors", "figure": "tran.sndr_db", "min": 55, "unit": "dB", "corners": ["tt"],
      "about": "SNDR | transistors"},
@@ -49,9 +48,9 @@ def test_values_give_min_typical_and_max():
 
 def test_conditions_in_words():
     by_name = {row["name"]: row for row in ROWS}
-    assert conditions(by_name["wakeup"], CORNERS) == "every corner"
-    assert conditions(by_name["incremental_mismatch"], CORNERS) == "3 mismatch samples at tt"
-    assert conditions(by_name["retimer_powerdown_ff_low_vdd"], CORNERS) == "ff_hot; vdd = 1.62 V"
+    assert conditions(by_name["wakeup"], "tt") == "every corner"
+    assert conditions(by_name["incremental_mismatch"], "tt") == "3 mismatch samples at tt"
+    assert conditions(by_name["retimer_powerdown_ff_low_vdd"], "tt") == "ff_hot; vdd = 1.62 V"
 
 
 @pytest.mark.parametrize("line", [
@@ -75,11 +74,14 @@ def test_table_follows_the_configuration(tmp_path):
     table = read_table(path, ROWS)
     assert table["sndr_transistors"]["status"] == "met"
     assert table["sndr"]["status"] == "not measured"
-    # rows out of order, a short line and a missing file all fail
+    # rows out of order, a short line, an unknown status and a missing file all fail
     path.write_text(TABLE.replace("| power |", "| wakeup |", 1))
     with pytest.raises(DatasheetError):
         read_table(path, ROWS)
     path.write_text(TABLE.replace(" | met on the schematic |\n| power", " |\n| power", 1))
+    with pytest.raises(DatasheetError):
+        read_table(path, ROWS)
+    path.write_text(TABLE.replace("| met on the schematic |\n| power", "| fine |\n| power", 1))
     with pytest.raises(DatasheetError):
         read_table(path, ROWS)
     with pytest.raises(DatasheetError):
