@@ -43,7 +43,7 @@ vpr1p oc1p o1p dc 0 ac 0
 vpr1n oc1n o1n dc 0 ac 0
 ipr1p 0 o1p dc 0 ac 0
 ipr1n 0 o1n dc 0 ac 0
-xrc1 0 vdd rst rstb inp inn vg1p vg1n o1p o1n integrator_rc lseg=200 cw=30 cl=32.25
+xrc1 0 vdd rst rstb inp inn vg1p vg1n o1p o1n integrator1_rc
 
 * second integrator, broken at the OTA outputs
 xota2 vdd 0 vg2p vg2n oc2p oc2n pbias cmctl2 ota
@@ -52,9 +52,7 @@ vpr2p oc2p o2p dc 0 ac 0
 vpr2n oc2n o2n dc 0 ac 0
 ipr2p 0 o2p dc 0 ac 0
 ipr2n 0 o2n dc 0 ac 0
-xrc2 0 vdd rst rstb o1p o1n vg2p vg2n o2p o2n integrator_rc lseg=401 cw=16.95 cl=16.95
-xccp o2p 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; integrator 2's CM loop load, as in integrator2
-xccn o2n 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrc2 0 vdd rst rstb o1p o1n vg2p vg2n o2p o2n integrator2_rc
 
 * summer and idle comparator, direct path crossed as at the top level
 vgclk gclk 0 0
@@ -70,7 +68,7 @@ rtp tgp g3p 1k
 rtn tgn g3n 1k
 xota3 vdd 0 g3p g3n a3p a3n pbias cmctl3 ota1
 xcmfb3 vdd 0 a3p a3n vcm pbias pd cmctl3 cmfb
-xr3 0 vdd rst rstb a3p a3n vcm vcm vcm vcm integrator_rc lseg=401 cw=16.95 cl=16.95
+xr3 0 vdd rst rstb a3p a3n vcm vcm vcm vcm integrator2_rc
 xsum3 0 a3p a3n vcm vcm vcm vcm s3p s3n summer
 xcmp3 vddl 0 gclk pd s3p s3n lat3p lat3n comparator
 rtp4 tgp g4p 1k

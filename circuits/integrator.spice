@@ -46,16 +46,15 @@ cw3 outp vss 10f
 cw4 outn vss 10f
 .ends integrator_rc
 
-* first integrator, R1 = 2 Mohm and C1 = 3.9 pF
-.subckt integrator1 vdd vss ibias pd pdb vcm rst rstb inp inn vgp vgn outp outn pbias
-xcore vdd vss ibias pd pdb vcm vgp vgn outp outn outp outn pbias integrator_core
+* integrator 1's resistors, capacitors and reset switches, R1 = 2 Mohm and C1 = 3.9 pF
+* The benches that load or measure integrator 1's passives use this cell, so they follow it.
+.subckt integrator1_rc vss vdd rst rstb inp inn vgp vgn outp outn
 xrc vss vdd rst rstb inp inn vgp vgn outp outn integrator_rc lseg=200 cw=30 cl=32.25 ; 10 x 200 kohm at tt, 2 x 1.95 pF, RC 1.20 T
-.ends integrator1
+.ends integrator1_rc
 
-* second integrator, R2 = 4 Mohm and C2 = 1.17 pF
-.subckt integrator2 vdd vss pd pdb vcm rst rstb inp inn outp outn pbias
-xota vdd vss vgp vgn outp outn pbias cmctl ota
-xcmfb vdd vss outp outn vcm pbias pd cmctl cmfb
+* integrator 2's resistors, capacitors, reset switches and CM loop load, R2 = 4 Mohm and
+* C2 = 1.17 pF
+.subckt integrator2_rc vss vdd rst rstb inp inn vgp vgn outp outn
 xrc vss vdd rst rstb inp inn vgp vgn outp outn integrator_rc lseg=401 cw=16.95 cl=16.95 ; 10 x 400 kohm at tt, 2 x 0.585 pF, RC 1.20 T
 
 * CM loop load
@@ -65,4 +64,17 @@ xrc vss vdd rst rstb inp inn vgp vgn outp outn integrator_rc lseg=401 cw=16.95 c
 * output moves the crossing below the shelf, to 330 kHz; the DM loop keeps 92 deg.
 xccp outp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 196 um2, bottom plate on vss
 xccn outn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+.ends integrator2_rc
+
+* first integrator
+.subckt integrator1 vdd vss ibias pd pdb vcm rst rstb inp inn vgp vgn outp outn pbias
+xcore vdd vss ibias pd pdb vcm vgp vgn outp outn outp outn pbias integrator_core
+xrc vss vdd rst rstb inp inn vgp vgn outp outn integrator1_rc
+.ends integrator1
+
+* second integrator
+.subckt integrator2 vdd vss pd pdb vcm rst rstb inp inn outp outn pbias
+xota vdd vss vgp vgn outp outn pbias cmctl ota
+xcmfb vdd vss outp outn vcm pbias pd cmctl cmfb
+xrc vss vdd rst rstb inp inn vgp vgn outp outn integrator2_rc
 .ends integrator2

@@ -23,7 +23,7 @@ einn inns vcm diff 0 -0.5
 r1p inps g1p 1k
 r1n inns g1n 1k
 xcore vdd 0 ibias pd pdb vcm g1p g1n o1p o1n o1p o1n pbias integrator_core
-xr2 0 vdd rst rstb o1p o1n vcm vcm vcm vcm integrator_rc lseg=401 cw=16.95 cl=16.95
+xr2 0 vdd rst rstb o1p o1n vcm vcm vcm vcm integrator2_rc
 xsum1 0 o1p o1n vcm vcm vcm vcm s1p s1n summer
 xcmp1 vdd 0 gclk pd s1p s1n l1p l1n comparator
 

@@ -13,18 +13,18 @@ vpd pd 0 0
 * R1 and R2: input driven, virtual grounds held by sources that read the current
 vr1in r1in 0 dc 0.6 ac 1
 vr1g r1gp 0 0.6
-xr1 0 vdd rst rstb r1in vcm r1gp vcm vcm vcm integrator_rc lseg=200 cw=30 cl=32.25
+xr1 0 vdd rst rstb r1in vcm r1gp vcm vcm vcm integrator1_rc
 vr2in r2in 0 dc 0.6 ac 1
 vr2g r2gp 0 0.6
-xr2 0 vdd rst rstb r2in vcm r2gp vcm vcm vcm integrator_rc lseg=401 cw=16.95 cl=16.95
+xr2 0 vdd rst rstb r2in vcm r2gp vcm vcm vcm integrator2_rc
 
 * C1 and C2: output driven, virtual grounds held
 vc1out c1on 0 dc 0.6 ac 1
 vc1g c1gp 0 0.6
-xc1 0 vdd rst rstb vcm vcm c1gp vcm vcm c1on integrator_rc lseg=200 cw=30 cl=32.25
+xc1 0 vdd rst rstb vcm vcm c1gp vcm vcm c1on integrator1_rc
 vc2out c2on 0 dc 0.6 ac 1
 vc2g c2gp 0 0.6
-xc2 0 vdd rst rstb vcm vcm c2gp vcm vcm c2on integrator_rc lseg=401 cw=16.95 cl=16.95
+xc2 0 vdd rst rstb vcm vcm c2gp vcm vcm c2on integrator2_rc
 
 * Rdac: both references and the DAC node driven alike, so no current flows in the switches
 vdsel dsel 0 {vdd}
