@@ -128,6 +128,28 @@ def dynamic_range(levels_dbfs, sndrs_db):
     return float(np.mean(sndrs[used] - levels[used])), float(slope), int(used.sum())
 
 
+def dynamic_range_crossing(levels_dbfs, sndrs_db):
+    """Return the dynamic range as minus the level where SNDR last rises through 0 dB.
+
+    Going down from the highest level, the first level whose SNDR is below 0 dB and the one
+    above it are joined by a straight line. If no level of the sweep is below 0 dB, or none is
+    at or above it, the crossing is outside the sweep and the figure fails.
+    """
+    levels = np.asarray(levels_dbfs, dtype=float)
+    sndrs = np.asarray(sndrs_db, dtype=float)
+    if levels.shape != sndrs.shape or levels.size < 2:
+        raise ModelError(f"{levels.size} levels against {sndrs.size} SNDR values")
+    order = np.argsort(levels)[::-1]
+    levels, sndrs = levels[order], sndrs[order]
+    if sndrs[0] < 0.0:
+        raise ModelError("the SNDR is below 0 dB at the highest level of the sweep")
+    for above, below in zip(range(levels.size - 1), range(1, levels.size)):
+        if sndrs[below] < 0.0:
+            fraction = sndrs[above] / (sndrs[above] - sndrs[below])
+            return float(-(levels[above] - fraction * (levels[above] - levels[below])))
+    raise ModelError("the SNDR stays at or above 0 dB down to the lowest level of the sweep")
+
+
 def incremental_fraction(code, length=INCREMENTAL_LENGTH):
     """The controller's code as a fraction of full scale."""
     return code / length**2
@@ -229,8 +251,14 @@ def main(argv=None):
             levels.append(level)
             sndrs.append(result.sndr_db)
             print(f"sweep: {level:.1f} {result.sndr_db:.2f}")
-        dr_db, slope, points = dynamic_range(levels, sndrs)
-        print(f"dr_fit: {points} levels, free slope {slope:.3f} dB per dB")
+        try:
+            dr_db, slope, points = dynamic_range(levels, sndrs)
+            print(f"dr_fit: {points} levels, free slope {slope:.3f} dB per dB")
+        except ModelError as error:
+            # No level-independent floor to fit: a loop that has stopped shaping its noise.
+            # The plain definition, the level where SNDR crosses 0 dB, still holds.
+            dr_db = dynamic_range_crossing(levels, sndrs)
+            print(f"dr_fit: none ({error}); dr_db from the 0 dB crossing")
         print(f"dr_db = {dr_db:.2f}")
 
     if "incremental" in what:

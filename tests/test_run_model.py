@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import run_model  # noqa: E402
-from run_model import (ModelError, coherent_tone, dynamic_range, incremental_fraction, read_bits,  # noqa: E402
+from run_model import (ModelError, coherent_tone, dynamic_range, dynamic_range_crossing,  # noqa: E402
+                       incremental_fraction, read_bits,
                        read_params)
 
 TCLK = 1.953125e-6
@@ -74,6 +75,19 @@ def test_dynamic_range_refuses_a_curve_that_is_not_a_floor():
         dynamic_range(levels, np.full(levels.shape, 30.0))
     with pytest.raises(ModelError):
         dynamic_range(levels, levels + 25.0)  # only two points reach 10 dB
+
+
+def test_dynamic_range_from_the_zero_crossing():
+    # SNDR of 2.93 dB at -30 dBFS and -8.66 dB at -40 dBFS cross 0 dB at -32.53 dBFS
+    levels = [-3.0, -10.0, -20.0, -30.0, -40.0, -50.0]
+    sndrs = [22.2, 34.6, 25.1, 2.93, -8.66, -8.66]
+    assert dynamic_range_crossing(levels, sndrs) == pytest.approx(32.528, abs=0.01)
+    # the same sweep in the other order
+    assert dynamic_range_crossing(levels[::-1], sndrs[::-1]) == pytest.approx(32.528, abs=0.01)
+    with pytest.raises(ModelError):
+        dynamic_range_crossing(levels, [s + 20.0 for s in sndrs])  # never below 0 dB
+    with pytest.raises(ModelError):
+        dynamic_range_crossing(levels, [-1.0] * 6)  # below 0 dB at the top
 
 
 def test_incremental_fraction():
