@@ -454,3 +454,12 @@ Incremental bench slower a period than the tran bench
 :Run: ``signoff sim signoff/modulator.toml incremental --corner tt --samples 0``: 245 s and
    253 s of CPU (577 s and 540 s before), the same codes (13120 and 13116, 0.0195 and
    0.0134 % FS); ``controller_cosim`` at tt still gives controller_ok 1.
+:Check: the entry "Latches flipped in the transistor run" records that the default truncation
+   tolerance once flipped latches at ss_cold in this bench; that was before the bench clock
+   held its step short through the comparator's decision. The whole CI runs on commits
+   bfc3b13 (trtol 1) and 6654170 (trtol 7) gave the same errors at tt, ss_cold and ff_hot
+   (0.0195, 0.0745 and 0.011 % FS); of the 10 samples at tt, six read the same and four moved
+   by 0.006 to 0.098 % FS. Sample 6, the largest move (0.3003 against 0.2026 % FS), was rerun
+   both ways from its CI deck with the bit, the clock and the internal reset saved: in both,
+   none of the 229 bit changes fell while the clock was high, and the internal reset fell at
+   32.72 us and rose at 532.72 us, so the two differ in their trajectory, not by a flip.

@@ -69,7 +69,8 @@ on commit bfc3b13, with the 8 cores shared between its runs and three other jobs
 (a) come from `signoff sim signoff/modulator.toml BENCH` on commit 7953d9c, which has the same
 circuits: core_wakeup and core_offset are run only while designing, and the CI run of that
 commit judged the settled CM over mismatch at tt alone (the rows now hold at every corner). The
-tran run took 1516 s, 1536 s and 1340 s of CPU at tt, ss_cold and ff_hot.
+tran run took 1516 s, 1536 s and 1340 s of CPU at tt, ss_cold and ff_hot in that run, and
+1179 s, 1305 s and 1077 s in the CI run on commit 6654170, which gave the same figures.
 Every bench starts from zero supply and powers the macro up (see the bench fixture):
 solved at full supply, the operating point had false solutions with the summer's resistor
 chains at kilovolts (Design failures, "False operating points fed by the summer's resistor
@@ -200,19 +201,20 @@ extracted layouts.
 
 | Bench | What it runs | Corners | CPU time per run |
 |---|---|---|---|
-| tran | whole circuit, 16 + 2048 periods, SNDR from the bitstream and power | tt | 1638 s |
-| incremental | whole circuit and the controller in d_cosim, from power-down | all, and 10 samples at tt | 465 to 657 s |
-| wakeup | whole circuit, a never-powered-down reference run and two wake-ups | all | 68 to 72 s |
-| powerdown | whole circuit with split rails, pd high, clock running | ff_hot | 20 s |
-| stability | loop-break AC of both CMFB loops and both differential loops | all | 18 to 26 s |
-| summer | re-timer, DAC, summer and comparator, one DAC edge | all | 128 to 149 s |
-| comparator | clock gate and comparator, +/-100 uV | all | 31 to 43 s |
-| retimer | power-down forcing and release of the re-timer | all | 14 to 18 s |
-| controller_cosim | controller in d_cosim against a known bit pattern | all | 118 to 128 s |
-| core_wakeup, core_offset | integrator core alone (run with `signoff sim` while designing) | | |
+| tran | whole circuit, 16 + 2048 periods, SNDR from the bitstream and power | all | 1077 to 1305 s |
+| incremental | whole circuit and the controller in d_cosim, from power-down | all, ss_cold at 1.98 V, and 10 samples at tt | 212 to 298 s |
+| wakeup | whole circuit, a never-powered-down reference run and two wake-ups | all | 67 to 78 s |
+| powerdown | whole circuit with split rails, pd high, clock running | ff_hot | 21 s |
+| stability | loop-break AC of both CMFB loops and both differential loops | all, and 10 samples at each | 6 to 11 s |
+| summer | re-timer, DAC, summer and comparator, one DAC edge | all | 39 to 41 s |
+| comparator | clock gate and comparator, +/-100 uV | all | 25 to 26 s |
+| retimer | power-down forcing and release of the re-timer | all, ff_hot at 1.62 V, ss_cold at 1.98 V | 56 to 58 s |
+| controller_cosim | controller in d_cosim against a known bit pattern | all | 70 to 77 s |
+| mirror | mirror compliance of integrator 1's core | ss_cold | 0.6 s |
+| core_wakeup, core_offset, sink_compliance | integrator core alone, and the NMOS sink candidates (run with `signoff sim` while designing) | | |
 
-The CPU times are from the same whole run, in which eight runs shared eight cores. The whole
-run took 28 minutes.
+The CPU times are from the whole CI run on commit 6654170, in which the runs shared eight
+cores with two other jobs. The whole run took 33 minutes.
 
 The measurement code in `python/ctsdm` (spectrum, SNDR, bit decisions, settling) has its own
 tests in `tests/`. The design review of the plan and its covering runs are in
