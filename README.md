@@ -38,7 +38,7 @@ the schematic before it simulates it. The other blocks
 are simulated from their schematics. Each figure below was made by the bench named in the last column with
 `signoff sim signoff/modulator.toml BENCH --corner CORNER` on the netlists of this revision,
 and `make test` repeats all of them. Devices are silent in a transient, so the transistor
-SNDR holds quantization and distortion, not circuit noise. The model rows are not built yet.
+SNDR holds quantization and distortion, not circuit noise.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Run (bench) |
 |---|---|---|---|---|---|---|
@@ -63,16 +63,21 @@ SNDR holds quantization and distortion, not circuit noise. The model rows are no
 | Comparator decision | 100 uV input | 1.8 ns | 20.0 ns | 0.8 ns | at most 400 ns | comparator |
 | Controller layout | stock OpenROAD flow on sky130hd, DRC violations after detailed routing | 0 | | | 0 | flow |
 | Controller slack | worst of the slow and fast Liberty corners with 5 % derates, setup and hold | 912.4 ns, 0.156 ns | | | at least 0 | flow |
-| Controller bench | failed checks around the model; unknown outputs after reset in Icarus | | | | 0, 0 | controller (waits for the model) |
-| SNDR, model | every corner | | | | at least 55 dB | not built yet |
-| Model against transistors | +0.2 FS conversion | | | | at most 0.5 % FS | not built yet |
+| Controller bench | failed checks around the model; unknown outputs after reset in Icarus | 0, 0 | | | 0, 0 | controller (b) |
+| SNDR, model | -5 dBFS, 1 kHz, 16384 periods, noise from .noise (an estimate) | 68.65 dB | 64.85 dB | 68.02 dB | at least 55 dB (58 dB stretch) | model (b) |
+| Dynamic range, model | amplitude sweep | 71.19 dB | 66.61 dB | 73.32 dB | at least 65 dB (stretch) | model (b) |
+| Input noise, estimate | in-band, input-referred, from .noise | 24.0 uV rms | | | | model (b) |
+| Model against transistors | +0.2 FS conversion | 0.031 % FS | 0.086 % FS | 0.000 % FS | at most 0.5 % FS | model (b) |
 
-Every figure in the table without a mark comes from the whole CI run (`.ci/run`, `make test`)
+Figures marked (b) come from `signoff sim signoff/modulator.toml BENCH` on the branch that added
+the model, its bench and the controller's benches (commits a5bb54c and 88eedf2), with the same
+circuits. Every figure in the table without a mark comes from the whole CI run (`.ci/run`, `make test`)
 on commit bfc3b13, with the 8 cores shared between its runs and three other jobs. Figures marked
 (a) come from `signoff sim signoff/modulator.toml BENCH` on commit 7953d9c, which has the same
 circuits: core_wakeup and core_offset are run only while designing, and the CI run of that
 commit judged the settled CM over mismatch at tt alone (the rows now hold at every corner). The
-tran run took 1516 s, 1536 s and 1340 s of CPU at tt, ss_cold and ff_hot.
+tran run took 1516 s, 1536 s and 1340 s of CPU at tt, ss_cold and ff_hot in that run, and
+1179 s, 1305 s and 1077 s in the CI run on commit 6654170, which gave the same figures.
 Every bench starts from zero supply and powers the macro up (see the bench fixture):
 solved at full supply, the operating point had false solutions with the summer's resistor
 chains at kilovolts (Design failures, "False operating points fed by the summer's resistor
@@ -206,23 +211,24 @@ extracted layouts.
 
 | Bench | What it runs | Corners | CPU time per run |
 |---|---|---|---|
-| tran | whole circuit, 16 + 2048 periods, SNDR from the bitstream and power | tt | 1638 s |
-| incremental | whole circuit and the controller in d_cosim, from power-down | all, and 10 samples at tt | 465 to 657 s |
-| wakeup | whole circuit, a never-powered-down reference run and two wake-ups | all | 68 to 72 s |
-| powerdown | whole circuit with split rails, pd high, clock running | ff_hot | 20 s |
-| stability | loop-break AC of both CMFB loops and both differential loops | all | 18 to 26 s |
-| summer | re-timer, DAC, summer and comparator, one DAC edge | all | 128 to 149 s |
-| comparator | clock gate and comparator, +/-100 uV | all | 31 to 43 s |
-| retimer | power-down forcing and release of the re-timer | all | 14 to 18 s |
-| controller_cosim | controller in d_cosim against a known bit pattern | all | 118 to 128 s |
-| controller | Icarus reset test of the controller, then the controller around the model (`rtl/tb/`) | once | 0.3 s with an ideal stand-in outside the repository in place of the model; not run on the model yet |
+| tran | whole circuit, 16 + 2048 periods, SNDR from the bitstream and power | all | 1077 to 1305 s |
+| incremental | whole circuit and the controller in d_cosim, from power-down | all, ss_cold at 1.98 V, and 10 samples at tt | 212 to 298 s |
+| wakeup | whole circuit, a never-powered-down reference run and two wake-ups | all | 67 to 78 s |
+| powerdown | whole circuit with split rails, pd high, clock running | ff_hot | 21 s |
+| stability | loop-break AC of both CMFB loops and both differential loops | all, and 10 samples at each | 6 to 11 s |
+| summer | re-timer, DAC, summer and comparator, one DAC edge | all | 39 to 41 s |
+| comparator | clock gate and comparator, +/-100 uV | all | 25 to 26 s |
+| retimer | power-down forcing and release of the re-timer | all, ff_hot at 1.62 V, ss_cold at 1.98 V | 56 to 58 s |
+| controller_cosim | controller in d_cosim against a known bit pattern | all | 70 to 77 s |
+| mirror | mirror compliance of integrator 1's core | ss_cold | 0.6 s |
+| model | block characterisation at the corner, the model's SNDR, dynamic range and conversion, and the +0.2 FS conversion on transistors | all | 254 to 305 s |
+| controller | Icarus reset test of the controller, then the controller around the model (`rtl/tb/`) | once | 4.4 s |
 | flow | the controller through the stock OpenROAD flow on sky130hd (`flow/`) | once, slow and fast Liberty inside | 187 s and 203 s in two runs |
-| core_wakeup, core_offset | integrator core alone (run with `signoff sim` while designing) | | |
+| core_wakeup, core_offset, sink_compliance | integrator core alone, and the NMOS sink candidates (run with `signoff sim` while designing) | | |
 
-The CPU times are from the same whole run, in which eight runs shared eight cores. The whole
-run took 28 minutes. The controller and flow rows are not from that run: the flow's time is
-from its own `signoff sim` run on this revision, and the controller bench has not run on the
-model yet.
+The CPU times are from the whole CI run on commit 6654170, in which the runs shared eight
+cores with two other jobs. The whole run took 33 minutes. The model, controller and flow rows
+come from their own `signoff sim` runs on the revision that added them.
 
 The controller has two benches of its own, both run once since no corner bears on them.
 `controller` (`benches/controller_bench.py`) first runs the reset test
