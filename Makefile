@@ -74,12 +74,13 @@ build/crossings/%.log:
 	grep -E "^(row |exit status)" $@ | sed "s/^/  $$bench $$corner: /"
 
 # outside CI: the model over RC scale and clock duty, into doc/model_sweep.rst and its plot
-MODEL_PARAMS ?= tests/cases/model_params_ideal.txt
+MODEL_PARAMS ?= tests/cases/model_params_tt.txt
 model-sweep: venv
 	$(VENV)/bin/python model/sweep.py --params $(MODEL_PARAMS) --jobs 2
 
 # the datasheet, from the results of a whole sign-off run in build/signoff (make signoff)
-datasheet:
+datasheet: venv
+	$(VENV)/bin/python doc/plots.py --run build/signoff
 	$(PYTHON) doc/datasheet.py --run build/signoff --out doc/datasheet.rst
 
 test: pytest signoff

@@ -465,6 +465,17 @@ def noise_section(rows, spec_dir, corners):
     return text + list_table("Input-referred noise, estimate from .noise", ["Corner", "uV rms in 4 kHz"], lines)
 
 
+CURVES = [
+    ("psd_tt.png", "Spectrum of the transistor-level bitstream at tt, -5 dBFS, 1 kHz, 2048 periods (tran)."),
+    ("psd_model_tt.png", "Spectrum of the real-number model at tt, -5 dBFS, 1 kHz, 16384 periods, with its "
+                         "noise from .noise (an estimate), on the parameters that the model bench measured at tt."),
+    ("wakeup.png", "Wake-up at ss_cold: integrator 1's core current and both output CMs after pd falls (wakeup)."),
+    ("model_sweep.png", "SNDR of the model against RC scale and clock duty, and against input level "
+                        "(make model-sweep, document Model sweep)."),
+    ("integrator_core.png", "Layout of integrator 1's core (OTA, CMFB and bias), drawn by layout/integrator_core.tcl."),
+]
+
+
 def page(commit, run, reports, rows, checks, fixture, corners, cosim, spec_dirs):
     modulator = [row for row in rows if row["config"] == "modulator"]
     by_bench = {}
@@ -567,6 +578,14 @@ def page(commit, run, reports, rows, checks, fixture, corners, cosim, spec_dirs)
              f"- Conversion time: {cosim['window_periods'] * tclk * 1e6:.4g} us of window at the {1e-3 / tclk:.4g} kHz clock."]
     text += [f"- {sentence(row)}" for bench in ("incremental", "controller_cosim", "controller") for row in by_bench.get(bench, [])]
     text += [""]
+
+    text += ["Curves", "------", "",
+             "``doc/plots.py`` draws the first three from the same run (``make datasheet`` runs it first);",
+             "``model/sweep.py`` (``make model-sweep``) and ``layout/picture.py`` draw the other two.", ""]
+    for image, caption in CURVES:
+        if not (ROOT / "doc" / image).is_file():
+            raise DatasheetError(f"doc/{image} is missing")
+        text += [f".. figure:: {image}", "   :width: 90%", "", f"   {caption}", ""]
 
     unmeasured = [row for row in rows if row["result"] == "not measured"]
     text += ["Rows not measured in this run", "-----------------------------", ""]
