@@ -66,15 +66,15 @@ SNDR holds quantization and distortion, not circuit noise.
 | Comparator decision | 100 uV input | 1.8 ns | 20.0 ns | 0.8 ns | at most 400 ns | comparator |
 | Controller layout | stock OpenROAD flow on sky130hd, DRC violations after detailed routing | 0 | | | 0 | flow |
 | Controller slack | worst of the slow and fast Liberty corners with 5 % derates, setup and hold | 912.4 ns, 0.156 ns | | | at least 0 | flow |
-| Controller bench | failed checks around the model; unknown outputs after reset in Icarus | 0, 0 | | | 0, 0 | controller (b) |
-| SNDR, model | -5 dBFS, 1 kHz, 16384 periods, noise from .noise (an estimate) | 68.65 dB | 64.85 dB | 68.02 dB | at least 55 dB (58 dB stretch) | model (b) |
-| Dynamic range, model | amplitude sweep | 71.19 dB | 66.61 dB | 73.32 dB | at least 65 dB (stretch) | model (b) |
-| Input noise, estimate | in-band, input-referred, from .noise | 24.0 uV rms | | | | model (b) |
-| Model against transistors | +0.2 FS conversion | 0.031 % FS | 0.086 % FS | 0.000 % FS | at most 0.5 % FS | model (b) |
+| Controller bench | failed checks around the model; unknown outputs after reset in Icarus | 0, 0 | | | 0, 0 | controller |
+| SNDR, model | -5 dBFS, 1 kHz, 16384 periods, noise from .noise (an estimate) | 68.65 dB | 64.85 dB | 68.02 dB | at least 55 dB (58 dB stretch) | model |
+| Dynamic range, model | amplitude sweep | 71.19 dB | 66.61 dB | 73.32 dB | at least 65 dB (stretch) | model |
+| Input noise, estimate | in-band, input-referred, from .noise | 24.0 uV rms | 24.3 uV rms | 23.9 uV rms | | model |
+| Model against transistors | +0.2 FS conversion | 0.031 % FS | 0.086 % FS | 0.000 % FS | at most 0.5 % FS | model |
 
-Figures marked (b) come from `signoff sim signoff/modulator.toml BENCH` on the branch that added
-the model, its bench and the controller's benches (commits a5bb54c and 88eedf2), with the same
-circuits. Every figure in the table without a mark comes from the whole CI run (`.ci/run`, `make test`)
+The model, controller and flow rows come from the whole CI run on commit 8208d7a (`.ci/run`),
+which also caught all four planted faults and ended integrator_core SIGNOFF PASS and modulator
+SIGNOFF OPEN, with only the out-of-reach bottom-mirror row open. Every figure in the table without a mark comes from the whole CI run (`.ci/run`, `make test`)
 on commit bfc3b13, with the 8 cores shared between its runs and three other jobs. Figures marked
 (a) come from `signoff sim signoff/modulator.toml BENCH` on commit 7953d9c, which has the same
 circuits: core_wakeup and core_offset are run only while designing, and the CI run of that
@@ -224,8 +224,8 @@ extracted layouts.
 
 | Bench | What it runs | Corners | CPU time per run |
 |---|---|---|---|
-| tran | whole circuit, 16 + 2048 periods, SNDR from the bitstream and power | all | 1077 to 1305 s |
-| incremental | whole circuit and the controller in d_cosim, from power-down | all, ss_cold at 1.98 V, and 10 samples at tt | 212 to 298 s |
+| tran | whole circuit, 16 + 2048 periods, SNDR from the bitstream and power | all | 1102 to 1268 s |
+| incremental | whole circuit and the controller in d_cosim, from power-down | all, ss_cold at 1.98 V, and 10 samples at tt | 203 to 248 s |
 | wakeup | whole circuit, a never-powered-down reference run and two wake-ups | all | 67 to 78 s |
 | powerdown | whole circuit with split rails, pd high, clock running | ff_hot | 21 s |
 | stability | loop-break AC of both CMFB loops and both differential loops | all, and 10 samples at each | 6 to 11 s |
@@ -234,14 +234,14 @@ extracted layouts.
 | retimer | power-down forcing and release of the re-timer | all, ff_hot at 1.62 V, ss_cold at 1.98 V | 56 to 58 s |
 | controller_cosim | controller in d_cosim against a known bit pattern | all | 70 to 77 s |
 | mirror | mirror compliance of integrator 1's core | ss_cold | 0.6 s |
-| model | block characterisation at the corner, the model's SNDR, dynamic range and conversion, and the +0.2 FS conversion on transistors | all | 254 to 305 s |
-| controller | Icarus reset test of the controller, then the controller around the model (`rtl/tb/`) | once | 4.4 s |
-| flow | the controller through the stock OpenROAD flow on sky130hd (`flow/`) | once, slow and fast Liberty inside | 187 s and 203 s in two runs |
+| model | block characterisation at the corner, the model's SNDR, dynamic range and conversion, and the +0.2 FS conversion on transistors | all | 251 to 298 s |
+| controller | Icarus reset test of the controller, then the controller around the model (`rtl/tb/`) | once | 4.0 s |
+| flow | the controller through the stock OpenROAD flow on sky130hd (`flow/`) | once, slow and fast Liberty inside | 144 s |
 | core_wakeup, core_offset, sink_compliance | integrator core alone, and the NMOS sink candidates (run with `signoff sim` while designing) | | |
 
-The CPU times are from the whole CI run on commit 6654170, in which the runs shared eight
-cores with two other jobs. The whole run took 33 minutes. The model, controller and flow rows
-come from their own `signoff sim` runs on the revision that added them.
+The CPU times are from the whole CI run on commit 8208d7a, in which the runs shared eight cores
+with one other job. The whole run took 41 minutes; its three planted faults in the modulator took
+503 s of it.
 
 The controller has two benches of its own, both run once since no corner bears on them.
 `controller` (`benches/controller_bench.py`) first runs the reset test
