@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/modulator.toml
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl tran test pytest signoff layout layout-picture crossings model-sweep datasheet clean
+.PHONY: all venv rtl tran test pytest signoff signoff-modulator signoff-leaves step-check layout layout-picture crossings model-sweep datasheet clean
 
 all: tran
 
@@ -20,7 +20,7 @@ $(VENV)/.done: requirements.txt
 include rtl/Makefile.inc
 
 # main job: the tt transistor run, SNDR, power and the PSD plot
-tran: venv rtl
+tran: venv rtl layout
 	signoff sim $(CONFIG) tran --corner tt
 	cp build/signoff/modulator.sim.tran/spec/tran/tt/psd.png build/psd_tt.png
 	@echo "PSD plot: build/psd_tt.png"
@@ -28,27 +28,44 @@ tran: venv rtl
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-# first integrator's core, drawn by Magic from the kit's device generators
+# drawn leaves, each by its own Magic script from the kit's device generators, in a folder of
+# its own so that generated device cells never meet
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_CELLS := integrator_core integrator2_core integrator1_rc integrator2_rc
 
-layout: build/layout/integrator_core.gds
-build/layout/integrator_core.gds: layout/integrator_core.tcl
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/integrator_core.tcl </dev/null >magic.log 2>&1
-	@grep -E "^(drawing|pattern|placed|routing|routed|integrator_core:|wrote|Error)" build/layout/magic.log
-	@! grep -q "^Error parsing" build/layout/magic.log
-	@test -s $@ || { echo "Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1
+	@grep -E "^(drawing|pattern|placed|routing|routed|$*:|wrote|Error)" build/layout/$*/magic.log
+	@! grep -q "^Error parsing" build/layout/$*/magic.log
+	@test -s build/layout/$*/$*.gds || { echo "Magic wrote no GDS; see build/layout/$*/magic.log"; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 layout-picture: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout/integrator_core.gds doc/integrator_core.png
 
-# every configuration, whole
+# every configuration, whole: the modulator's long run beside the leaves' short ones, one after
+# another, each run's output printed whole when it ends
+LEAF_CONFIGS := $(filter-out signoff/modulator.toml,$(CONFIGS))
+define run_config
+log=build/logs/$$(basename $(1) .toml).log; echo "signoff run $(1) started"; \
+signoff run $(1) >$$log 2>&1; status=$$?; \
+echo "signoff run $(1) ended"; cat $$log; test $$status -eq 0
+endef
+
 signoff: venv rtl layout
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	@mkdir -p build/logs
+	@$(MAKE) --no-print-directory -j2 signoff-modulator signoff-leaves
+
+signoff-modulator:
+	@$(call run_config,signoff/modulator.toml)
+
+signoff-leaves:
+	@for config in $(LEAF_CONFIGS); do \
+	  $(call run_config,$$config) || exit 1; \
 	done
 
 # outside-CI crossings of supply, temperature and passives, two runs at a time
@@ -72,6 +89,14 @@ build/crossings/%.log:
 	mv $@.part $@; \
 	echo "crossings: $$bench at $$corner done"; \
 	grep -E "^(row |exit status)" $@ | sed "s/^/  $$bench $$corner: /"
+
+# outside CI: one incremental conversion at ff_hot at the bench's settings and at reltol 1e-4
+# with 0.2 ns steps through each decision, compared bit by bit
+step-check: venv rtl layout
+	rm -rf build/step_check
+	signoff sim $(CONFIG) incremental --corner ff_hot --samples 0 --out build/step_check/bench
+	signoff sim $(CONFIG) incremental --corner ff_hot --samples 0 --at step_check=1 --out build/step_check/fine
+	$(VENV)/bin/python benches/step_check.py build/step_check/bench build/step_check/fine
 
 # outside CI: the model over RC scale and clock duty, into doc/model_sweep.rst and its plot
 MODEL_PARAMS ?= tests/cases/model_params_tt.txt

@@ -20,11 +20,11 @@ vrstb rstb 0 0
 vbit bitq 0 0
 xdselb bitq 0 0 vddl vddl dselb sky130_fd_sc_hd__inv_1
 xdsel dselb 0 0 vddl vddl dsel sky130_fd_sc_hd__inv_1
-xdac vddl 0 vrefp vrefn dsel dselb dacp dacn vgn vgp dac
+xdac vddl 0 vrefp vrefn dsel dselb dacp dacn dac
 
 * first integrator in reset, each inverter settles at its own trip point
 * R1 is fed from the DAC outputs, so no DC current reaches the virtual grounds and no switch drop adds to the offset.
-xint1 vdd 0 ibias pd pdb vcm rst rstb dacp dacn vgp vgn outp outn pbias integrator1
+xint1 vdd 0 ibias pd pdb vcm rst rstb dacp dacn dacp dacn vgp vgn outp outn pbias integrator1
 
 * next stages, integrator 2 also in reset
 xint2 vdd 0 pd pdb vcm rst rstb outp outn out2p out2n pbias integrator2
@@ -33,6 +33,9 @@ xsum 0 outp outn out2p out2n dacn dacp sump sumn summer
 xcmp vddl 0 gclk pd sump sumn latp latn comparator
 
 .include circuits/integrator_core.spice
+.include circuits/integrator2_core.spice
+.include circuits/integrator1_rc.spice
+.include circuits/integrator2_rc.spice
 .include circuits/integrator.spice
 .include circuits/comparator.spice
 

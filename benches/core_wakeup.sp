@@ -39,14 +39,17 @@ xdsel dselb 0 0 vddl vddl dsel sky130_fd_sc_hd__inv_1
 
 * both integrators with their next-stage loads
 * The DAC and comparator run from vddl, so i(vsupply) stays the integrators' own current.
-xint1 vddc 0 ibias pd pdb vcm rst rstb vcm vcm vg1p vg1n x1p x1n pbias integrator1
-xdac vddl 0 vrefp vrefn dsel dselb dacp dacn vg1n vg1p dac
+xint1 vddc 0 ibias pd pdb vcm rst rstb vcm vcm dacp dacn vg1p vg1n x1p x1n pbias integrator1
+xdac vddl 0 vrefp vrefn dsel dselb dacp dacn dac
 xint2 vdd 0 pd pdb vcm rst rstb x1p x1n x2p x2n pbias integrator2
 vgclk gclk 0 0
 xsum 0 x1p x1n x2p x2n dacn dacp sump sumn summer
 xcmp vddl 0 gclk pd sump sumn latp latn comparator
 
 .include circuits/integrator_core.spice
+.include circuits/integrator2_core.spice
+.include circuits/integrator1_rc.spice
+.include circuits/integrator2_rc.spice
 .include circuits/integrator.spice
 .include circuits/comparator.spice
 

@@ -1,5 +1,8 @@
 Incremental conversion of +0.2 FS from power-down, controller in d_cosim
 .include circuits/integrator_core.spice
+.include circuits/integrator2_core.spice
+.include circuits/integrator1_rc.spice
+.include circuits/integrator2_rc.spice
 .include circuits/integrator.spice
 .include circuits/comparator.spice
 .include circuits/retimer.spice
@@ -53,6 +56,23 @@ cclk clk_buffered 0 5f
 cbit bit 0 10f
 crst rst 0 5f
 
+* step check of the bit decisions: with step_check = 1 the solver runs at reltol = 1e-4 and
+* this source's corners force steps of 0.2 ns from 1 to 10 ns after each rising clock edge
+* starts, through every decision. With step_check = 0 its corners start after the run ends.
+.param step_check = 0
+.options reltol={1e-3 - 0.9e-3 * step_check}
+vgrid grid 0 pwl(0 0 {tclk/4 + 1.0n} 0 {tclk/4 + 1.2n} 1m {tclk/4 + 1.4n} 0 {tclk/4 + 1.6n} 1m
++ {tclk/4 + 1.8n} 0 {tclk/4 + 2.0n} 1m {tclk/4 + 2.2n} 0 {tclk/4 + 2.4n} 1m {tclk/4 + 2.6n} 0
++ {tclk/4 + 2.8n} 1m {tclk/4 + 3.0n} 0 {tclk/4 + 3.2n} 1m {tclk/4 + 3.4n} 0 {tclk/4 + 3.6n} 1m
++ {tclk/4 + 3.8n} 0 {tclk/4 + 4.0n} 1m {tclk/4 + 4.2n} 0 {tclk/4 + 4.4n} 1m {tclk/4 + 4.6n} 0
++ {tclk/4 + 4.8n} 1m {tclk/4 + 5.0n} 0 {tclk/4 + 5.2n} 1m {tclk/4 + 5.4n} 0 {tclk/4 + 5.6n} 1m
++ {tclk/4 + 5.8n} 0 {tclk/4 + 6.0n} 1m {tclk/4 + 6.2n} 0 {tclk/4 + 6.4n} 1m {tclk/4 + 6.6n} 0
++ {tclk/4 + 6.8n} 1m {tclk/4 + 7.0n} 0 {tclk/4 + 7.2n} 1m {tclk/4 + 7.4n} 0 {tclk/4 + 7.6n} 1m
++ {tclk/4 + 7.8n} 0 {tclk/4 + 8.0n} 1m {tclk/4 + 8.2n} 0 {tclk/4 + 8.4n} 1m {tclk/4 + 8.6n} 0
++ {tclk/4 + 8.8n} 1m {tclk/4 + 9.0n} 0 {tclk/4 + 9.2n} 1m {tclk/4 + 9.4n} 0 {tclk/4 + 9.6n} 1m
++ {tclk/4 + 9.8n} 0 {tclk/4 + 10.0n} 1m {tclk} 0) r=0 td={1 - step_check}
+rgrid grid 0 1k
+
 .tran 10n 566u 0 200n
 .control
 set num_threads=1
@@ -60,7 +80,7 @@ set num_threads=1
 * 7 to 1 for the whole circuit: seven times tighter truncation control on the analog part than
 * in the tran bench, and 2.6 times its CPU time a period. Keep the default, as tran has it.
 set xtrtol=7
-save rst valid r17 r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 v(xdut.x1.vg1p) v(xdut.x1.vg1n)
+save v(xdut.x1.latp) v(clk) v(bit) rst valid r17 r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 v(xdut.x1.vg1p) v(xdut.x1.vg1n)
 run
 
 * OTA1 offset: integrator 1 follows in reset, input at zero, DAC toggling
@@ -69,7 +89,11 @@ meas tran offset avg vg_diff from=550u to=565.625u
 let ota1_offset_mv = 1000 * offset
 echo "ota1_offset_mv = $&ota1_offset_mv"
 
-wrdata result.txt v(valid) v(r17) v(r16) v(r15) v(r14) v(r13) v(r12) v(r11) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(rst)
+* latch output at every time point, the rest on the 10 ns grid
+set wr_singlescale
+wrdata latch.txt v(xdut.x1.latp) v(clk)
+linearize
+wrdata result.txt v(valid) v(r17) v(r16) v(r15) v(r14) v(r13) v(r12) v(r11) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(rst) v(clk) v(bit)
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -12,8 +12,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "model"))
 
-from ctsdm import crossings, incremental_code, ota_transfer, read_wrdata, sample_bits  # noqa: E402
+from ctsdm import (DECISION_WINDOW, crossings, incremental_code, latch_changes, ota_transfer,  # noqa: E402
+                   read_wrdata, sample_bits)
+from run_model import ModelError, replay  # noqa: E402
 
 TEMPLATES = ROOT / "benches" / "model"
 
@@ -35,8 +38,13 @@ DUTY = 0.5
 FS_PEAK = 0.3335
 CONSTANTS = {"tclk": PERIOD, "duty": DUTY, "fs_peak": FS_PEAK}
 
-# Incremental conversion
+# Incremental conversion; pd falls at 10 us in its deck
 LENGTH = 256
+PD_RELEASE = 10e-6
+INCREMENTAL_INPUT = 0.2
+
+# The clock ramp starts 2.5 ns before its mid-swing crossing, and the strobe kicks the sum at once
+KICK_LEAD = 3e-9
 
 # Band of the input-referred noise
 NOISE_LOW = 1.0
@@ -196,6 +204,9 @@ def write_params(path, params, corner, xhigh_noise_added):
              f"# noise_in_rms is from .noise, {NOISE_LOW:g} Hz to {NOISE_HIGH:g} Hz"
              + (", with 4kT/R added for the summer's res_xhigh_po, silent in ngspice." if xhigh_noise_added else ".")]
     lines += [f"{key} {params[key]:.9g}" for key in PARAMETERS]
+    if "dac1_lag" in params:
+        lines += ["# dac1_lag is fitted to the transistor conversion's periods (model bench)",
+                  f"dac1_lag {params['dac1_lag']:.9g}"]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -221,17 +232,25 @@ def run_model(run, params_path):
 
 
 def transistor_conversion(run, vdd):
-    """Run the +0.2 FS conversion on transistors and return its result over full scale."""
+    """Run the +0.2 FS conversion on transistors. Return its result over full scale, the latch
+    changes outside the decision windows, and for the replay its bits, the falling clock edge
+    at which the internal reset falls, and the sum, x1 and x2 (columns) at each strobe of the
+    window."""
     simulate("conversion", run)
     waveforms = read_wrdata(run / "conversion.txt")
     time = waveforms.time
-    bit, clock, reset = (waveforms.column(index) for index in range(3))
+    bit, clock, reset, latch, sump, sumn, x1p, x1n, x2p, x2n = (waveforms.column(index) for index in range(10))
 
     # Window opens where the internal reset falls
     releases = crossings(time, reset, vdd / 2, "falling")
     if releases.size != 1:
         raise BenchError(f"conversion: the internal reset fell {releases.size} times, once is expected")
     start = releases[0]
+    falls = crossings(time, clock, vdd / 2, "falling")
+    release_edge = int(np.count_nonzero(falls < start)) - 1
+    if release_edge < 0 or start - falls[release_edge] > 0.1 * PERIOD:
+        raise BenchError(f"conversion: the internal reset falls {(start - falls[release_edge]) * 1e9:.1f} ns "
+                         "after the last falling clock edge, not at one")
 
     # Each bit is sampled on the rising edge in the middle of its pulse
     edges = crossings(time, clock, vdd / 2, "rising")
@@ -241,7 +260,45 @@ def transistor_conversion(run, vdd):
     if not 0.4 * PERIOD < edges[0] - start < 0.6 * PERIOD:
         raise BenchError(f"conversion: the first sample is {(edges[0] - start) * 1e9:.1f} ns after the reset falls")
     bits = sample_bits(time, bit, edges[:LENGTH], vdd)
-    return incremental_code(bits) / LENGTH**2
+    changes = latch_changes(time, latch, clock, vdd, DECISION_WINDOW, start=PD_RELEASE)
+
+    # Sample the sum and both integrator outputs where the clock edge starts, ahead of the
+    # strobe's kick
+    instants = edges[:LENGTH] - KICK_LEAD
+    def sampled(positive, negative):
+        return np.interp(instants, time, positive) - np.interp(instants, time, negative)
+    states = np.column_stack([sampled(sump, sumn), sampled(x1p, x1n), sampled(x2p, x2n)])
+    return incremental_code(bits) / LENGTH**2, changes, bits, release_edge, states
+
+
+def increments(bits, start, end):
+    """Fit x1's change over each period to its constant part and the two DAC levels it spans:
+    the second half of pulse k and the first half of pulse k + 1. Returns the weights (V)."""
+    bits = np.asarray(bits, dtype=float)
+    terms = np.column_stack([np.ones(bits.size - 1), bits[:-1], bits[1:]])
+    weights, *_ = np.linalg.lstsq(terms, np.asarray(end) - np.asarray(start), rcond=None)
+    return weights
+
+
+def fit_dac_lag(out, params_path, bits, release_edge, states):
+    """The delay of the DAC level into integrator 1 that moves the model's split of x1's change
+    between the two pulses of a period to the transistor run's. Both integrators restart from
+    the transistor outputs at every strobe, so each period is fitted alone."""
+    model = replay(out, params_path, bits, release_edge, INCREMENTAL_INPUT, states=states[:, 1:])
+    _, late_transistor, _ = increments(bits, states[:-1, 1], states[1:, 1])
+    _, late_model, early_model = increments(bits, states[:-1, 1], model[1:, 1])
+    return PERIOD * (late_transistor - late_model) / (late_model + early_model)
+
+
+def dynamic_agreement(out, params_path, params, bits, release_edge, states):
+    """The model's prediction of the sampled sum over one period, from the transistor run's
+    integrator outputs and bits: the rms and the largest difference from the transistor run's
+    sum, in % of the direct path's DAC step at the sum node."""
+    model = replay(out, params_path, bits, release_edge, INCREMENTAL_INPUT, states=states[:, 1:])
+    step = 2 * params["d0"] * params["vdac"]
+    difference = (model[1:, 0] - states[1:, 0]) / step
+    np.savetxt(out / "sums.txt", np.column_stack([states[1:, 0], model[1:, 0]]), header="transistor_v model_v")
+    return 100 * float(np.sqrt(np.mean(difference**2))), 100 * float(np.max(np.abs(difference)))
 
 
 def main():
@@ -251,27 +308,45 @@ def main():
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT)
 
-    # Characterise the blocks and write the parameters
+    # Characterise the blocks
     params, notes = characterise(run)
+
+    # Run the +0.2 FS conversion on transistors
+    result, changes, bits, release_edge, states = transistor_conversion(run, vdd)
+    print(f"transistor_result_fs = {result:.6f}")
+    print(f"latch_changes = {changes}")
+
+    # Fit the DAC's delay into integrator 1 from the conversion, one period at a time
+    replay_folder = run / "replay"
+    replay_folder.mkdir(exist_ok=True)
     params_path = run / "params.txt"
     write_params(params_path, params, corner, notes["xhigh_noise_added"])
+    unlagged, _ = dynamic_agreement(replay_folder, params_path, params, bits, release_edge, states)
+    print(f"dynamic_agreement_unlagged_pct_step = {unlagged:.3f}")
+    lag = fit_dac_lag(replay_folder, params_path, bits, release_edge, states)
+    print(f"dac1_lag_fit = {lag:.4g}")
+    params["dac1_lag"] = max(lag, 0.0)
+
+    # Write the parameters
+    write_params(params_path, params, corner, notes["xhigh_noise_added"])
     print(f"wrote {params_path}")
-    for key in PARAMETERS:
+    for key in PARAMETERS + ["dac1_lag"]:
         if key not in CONSTANTS:
             print(f"{key} = {params[key]:.6g}")
     for key, value in notes.items():
         print(f"{key} = {value:.6g}")
 
-    # Run the model
+    # Run the model and compare
     model = run_model(run, params_path)
     print(f"sndr_db = {model['sndr_db']:.2f}")
     print(f"dr_db = {model['dr_db']:.2f}")
     print(f"model_result_fs = {model['incremental_fs']:.6f}")
-
-    # Run the same conversion on transistors and compare
-    result = transistor_conversion(run, vdd)
-    print(f"transistor_result_fs = {result:.6f}")
     print(f"agreement_pct_fs = {100 * abs(model['incremental_fs'] - result):.4f}")
+
+    # Replay the transistor run's periods through the model's loop filter
+    rms, largest = dynamic_agreement(replay_folder, params_path, params, bits, release_edge, states)
+    print(f"dynamic_agreement_pct_step = {rms:.3f}")
+    print(f"dynamic_largest_pct_step = {largest:.3f}")
 
     # Report the CPU time of every simulation and of the model
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -281,6 +356,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError, OSError, KeyError) as error:
+    except (BenchError, ModelError, ValueError, OSError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

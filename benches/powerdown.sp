@@ -1,5 +1,8 @@
 Modulator power-down current, clock running
 .include circuits/integrator_core.spice
+.include circuits/integrator2_core.spice
+.include circuits/integrator1_rc.spice
+.include circuits/integrator2_rc.spice
 .include circuits/integrator.spice
 .include circuits/comparator.spice
 .include circuits/retimer.spice

@@ -1,6 +1,7 @@
 Re-timer power-down behaviour
 .include circuits/comparator.spice
 .include circuits/retimer.spice
+.include circuits/integrator1_rc.spice
 
 * power-up: every source starts at zero and reaches its value at tpower, so the operating
 * point is all zero (see the bench fixture). Solved at full supply, the re-timer's flop could
@@ -32,7 +33,8 @@ rinn srcn inn 10k
 * re-timer on its own supply, with the blocks it drives
 xret vdd 0 clk pd rst latp latn gclk bit rsti rstib pdi pdib dsel dselb retimer
 xcmp vdda 0 gclk pdi inp inn latp latn comparator
-xdac vdda 0 refp refn dsel dselb dacp dacn cm cm dac
+xdac vdda 0 refp refn dsel dselb dacp dacn dac
+xrdac 0 vdda 0 vdda cm cm dacp dacn cm cm cm cm integrator1_rc
 
 * next-stage loads
 clbit bit 0 20f

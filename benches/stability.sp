@@ -1,13 +1,16 @@
 * Integrator and CMFB loop stability
 
 * supplies and references
+* vcm_ref is 0.60 V +-15 mV; rows at the ends of that range set it from signoff.
+.param vcm_ref = 0.6
+.param fs_peak = 0.3335
 vsupply vdd 0 {vdd}
 vlogic vddl 0 {vdd}
-vref vcmsrc 0 0.6
+vref vcmsrc 0 {vcm_ref}
 rvcm vcmsrc vcm 1k
-vrefpsrc vrefpsrc 0 0.76675
+vrefpsrc vrefpsrc 0 {vcm_ref + fs_peak/2}
 rrefp vrefpsrc vrefp 50
-vrefnsrc vrefnsrc 0 0.43325
+vrefnsrc vrefnsrc 0 {vcm_ref - fs_peak/2}
 rrefn vrefnsrc vrefn 50
 vbench vbench 0 {vdd}
 ibench vbench ibias 500n
@@ -20,15 +23,15 @@ vrstb rstb 0 {vdd}
 vbit bitq 0 0
 xdselb bitq 0 0 vddl vddl dselb sky130_fd_sc_hd__inv_1
 xdsel dselb 0 0 vddl vddl dsel sky130_fd_sc_hd__inv_1
-xdac vddl 0 vrefp vrefn dsel dselb dacp dacn vg1n vg1p dac
+xdac vddl 0 vrefp vrefn dsel dselb dacp dacn dac
 
 * input at the parked DAC level, trimmed at DC by a bench servo on x2
 * Both integrators are open at DC, so their offsets through the two OTAs in cascade would
 * rail integrator 2; the quantizer holds this in the modulator. The servo integrates
 * o2n - o2p into 1 F, far below the 1 Hz and 10 Hz sweep starts, and a positive input step
 * moves o2 up, so this closes a negative loop. Its correction is bounded to 25 mV a side.
-vinp0 inp0 0 0.43325
-vinn0 inn0 0 0.76675
+vinp0 inp0 0 {vcm_ref - fs_peak/2}
+vinn0 inn0 0 {vcm_ref + fs_peak/2}
 binp inps inp0 v = 0.025 * tanh(20 * v(servo))
 binn inns inn0 v = -0.025 * tanh(20 * v(servo))
 rinp inps inp 1k
@@ -43,11 +46,10 @@ vpr1p oc1p o1p dc 0 ac 0
 vpr1n oc1n o1n dc 0 ac 0
 ipr1p 0 o1p dc 0 ac 0
 ipr1n 0 o1n dc 0 ac 0
-xrc1 0 vdd rst rstb inp inn vg1p vg1n o1p o1n integrator1_rc
+xrc1 0 vdd rst rstb inp inn dacp dacn vg1p vg1n o1p o1n integrator1_rc
 
 * second integrator, broken at the OTA outputs
-xota2 vdd 0 vg2p vg2n oc2p oc2n pbias cmctl2 ota
-xcmfb2 vdd 0 o2p o2n vcm pbias pd cmctl2 cmfb
+xcore2 vdd 0 pd vcm vg2p vg2n oc2p oc2n o2p o2n pbias integrator2_core
 vpr2p oc2p o2p dc 0 ac 0
 vpr2n oc2n o2n dc 0 ac 0
 ipr2p 0 o2p dc 0 ac 0
@@ -62,8 +64,8 @@ xcmp vddl 0 gclk pd sump sumn latp latn comparator
 * loaded OTA copies for the DC gain
 * The next integrator's virtual ground is the bench vcm, because a real integrator 2 has no virtual ground at 1 Hz.
 * The summer ports the copy does not drive sit at vcm, the signal's zero.
-vtp tgp 0 dc 0.6 ac 0.5
-vtn tgn 0 dc 0.6 ac -0.5
+vtp tgp 0 dc {vcm_ref} ac 0.5
+vtn tgn 0 dc {vcm_ref} ac -0.5
 rtp tgp g3p 1k
 rtn tgn g3n 1k
 xota3 vdd 0 g3p g3n a3p a3n pbias cmctl3 ota1
@@ -73,12 +75,14 @@ xsum3 0 a3p a3n vcm vcm vcm vcm s3p s3n summer
 xcmp3 vddl 0 gclk pd s3p s3n lat3p lat3n comparator
 rtp4 tgp g4p 1k
 rtn4 tgn g4n 1k
-xota4 vdd 0 g4p g4n a4p a4n pbias cmctl4 ota
-xcmfb4 vdd 0 a4p a4n vcm pbias pd cmctl4 cmfb
+xcore4 vdd 0 pd vcm g4p g4n a4p a4n a4p a4n pbias integrator2_core
 xsum4 0 vcm vcm a4p a4n vcm vcm s4p s4n summer
 xcmp4 vddl 0 gclk pd s4p s4n lat4p lat4n comparator
 
 .include circuits/integrator_core.spice
+.include circuits/integrator2_core.spice
+.include circuits/integrator1_rc.spice
+.include circuits/integrator2_rc.spice
 .include circuits/integrator.spice
 .include circuits/comparator.spice
 
@@ -87,7 +91,7 @@ set num_threads=1
 
 save all
 op
-print v(o1p) v(o1n) v(o2p) v(o2n) v(vg1p) v(vg1n) v(vg2p) v(sump) v(sumn) v(dacp) v(dacn) v(servo) v(a3p) v(a3n) v(a4p) v(a4n) v(pbias) v(cmctl2)
+print v(o1p) v(o1n) v(o2p) v(o2n) v(vg1p) v(vg1n) v(vg2p) v(sump) v(sumn) v(dacp) v(dacn) v(servo) v(a3p) v(a3n) v(a4p) v(a4n) v(pbias) v(xcore2.cmctl)
 print -i(vsupply)
 
 * report the settled output CM of each integrator against vcm
@@ -99,8 +103,8 @@ let servo_mv = 1000 * (v(inps) - v(inp0))
 echo "servo_mv = $&servo_mv"
 
 * report the mirror drops of OTA2, at the current density of OTA1's core
-let top_drop_mv = 1000 * (v(vdd) - v(xota2.vtop))
-let bottom_drop_mv = 1000 * v(xota2.vbot)
+let top_drop_mv = 1000 * (v(vdd) - v(xcore2.xota.vtop))
+let bottom_drop_mv = 1000 * v(xcore2.xota.vbot)
 echo "top_drop_mv = $&top_drop_mv"
 echo "bottom_drop_mv = $&bottom_drop_mv"
 

@@ -1,5 +1,8 @@
 Modulator transient, -5 dBFS 1 kHz input
 .include circuits/integrator_core.spice
+.include circuits/integrator2_core.spice
+.include circuits/integrator1_rc.spice
+.include circuits/integrator2_rc.spice
 .include circuits/integrator.spice
 .include circuits/comparator.spice
 .include circuits/retimer.spice
@@ -37,7 +40,7 @@ cbit bit 0 10f
 .tran {tclk} {tstop} {tfirst} 200n
 .control
 set num_threads=1
-save v(bit) v(xdut.x1.rsti) v(vdd) i(vvdd) i(vibsup) i(vvrefp) i(vvrefn) i(vvcm)
+save v(bit) v(xdut.x1.rsti) v(xdut.x1.latp) v(clk) v(vdd) i(vvdd) i(vibsup) i(vvrefp) i(vvrefn) i(vvcm)
 run
 
 * power as vdd times supply, bias and absolute reference currents
@@ -52,6 +55,10 @@ echo "power_uw = $&power"
 * internal reset must stay low through the record
 meas tran reset_peak max v(xdut.x1.rsti)
 echo "reset_peak_v = $&reset_peak"
+
+* latch output and clock at every time point
+set wr_singlescale
+wrdata latch.txt v(xdut.x1.latp) v(clk)
 
 * bit decisions at the rising clock edges
 linearize v(bit)

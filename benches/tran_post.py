@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from ctsdm import plot_psd, read_wrdata, sndr  # noqa: E402
+from ctsdm import DECISION_WINDOW, crossings, latch_changes, plot_psd, read_wrdata, sndr  # noqa: E402
 
 SAMPLE_RATE = 512e3
 BAND = 4e3
@@ -31,6 +31,16 @@ def main():
     print(f"sndr_db = {result.sndr_db:.2f}")
     print(f"signal_dbfs = {result.signal_dbfs:.2f}")
     print(f"ones_fraction = {(bits > 0).mean():.4f}")
+
+    # Count latch changes outside the decision windows
+    print(f"reading {run / 'latch.txt'}")
+    latch = read_wrdata(run / "latch.txt")
+    # The record starts just after a strobe, so changes are judged from the first edge in it.
+    first_edge = crossings(latch.time, latch.column(1), vdd / 2, "rising")[:1]
+    if first_edge.size == 0:
+        raise ValueError(f"{run / 'latch.txt'}: the clock has no rising edge in the record")
+    count = latch_changes(latch.time, latch.column(0), latch.column(1), vdd, DECISION_WINDOW, start=first_edge[0])
+    print(f"latch_changes = {count}")
 
     # Plot the spectrum
     corner = os.environ.get("SIGNOFF_CORNER", "")

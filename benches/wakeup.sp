@@ -1,5 +1,8 @@
 Modulator wake-up from power-down
 .include circuits/integrator_core.spice
+.include circuits/integrator2_core.spice
+.include circuits/integrator1_rc.spice
+.include circuits/integrator2_rc.spice
 .include circuits/integrator.spice
 .include circuits/comparator.spice
 .include circuits/retimer.spice

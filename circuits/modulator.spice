@@ -12,11 +12,11 @@ x1 vdd vdd vdd vss inp inn vrefp vrefn vcm ibias clk pd rst bit modulator_rails
 xretimer vddd vss clk pd rst latp latn gclk bit rsti rstib pdi pdib dsel dselb retimer
 
 * loop filter
-xint1 vddc vss ibias pdi pdib vcm rsti rstib inp inn vg1p vg1n x1p x1n pbias integrator1
+xint1 vddc vss ibias pdi pdib vcm rsti rstib inp inn dacp dacn vg1p vg1n x1p x1n pbias integrator1
 xint2 vdda vss pdi pdib vcm rsti rstib x1p x1n x2p x2n pbias integrator2
 
-* feedback DAC, Rdac crossed into the virtual grounds for u - v
-xdac vdda vss vrefp vrefn dsel dselb dacp dacn vg1n vg1p dac
+* feedback DAC switches
+xdac vdda vss vrefp vrefn dsel dselb dacp dacn dac
 
 * summer, direct path crossed for -d0 v
 xsum vss x1p x1n x2p x2n dacn dacp sump sumn summer

@@ -10,28 +10,30 @@
 .subckt summer vss x1p x1n x2p x2n dp dn sump sumn
 
 * positive sum, Rf1 and its shunt capacitor
+* Each shunt capacitor has its top plate on the sum node and its bottom plate, with the plate's
+* substrate capacitance, on the driven node.
 xrf1p x1p sump vss sky130_fd_pr__res_xhigh_po w=0.35 l=288.67 ; Rf1 2.13 Mohm, conductance 6.67
-xcf1p x1p sump sky130_fd_pr__cap_mim_m3_1 w=24.07 l=24.07 ; 1.17 pF, same ratio as the conductance
+xcf1p sump x1p sky130_fd_pr__cap_mim_m3_1 w=24.07 l=24.07 ; 1.17 pF, same ratio as the conductance
 
 * Rf2 and its shunt capacitor
 xrf2p x2p sump vss sky130_fd_pr__res_xhigh_po w=0.35 l=288.67
-xcf2p x2p sump sky130_fd_pr__cap_mim_m3_1 w=24.07 l=24.07
+xcf2p sump x2p sky130_fd_pr__cap_mim_m3_1 w=24.07 l=24.07
 
 * R0, the direct path
 xrd0p dp sump vss sky130_fd_pr__res_xhigh_po w=0.35 l=2203.47 ; R0 16.2 Mohm, conductance 0.875
-xcd0p dp sump sky130_fd_pr__cap_mim_m3_1 w=8.63 l=8.63 ; 0.154 pF, the shunt capacitors scaled by R0's conductance
+xcd0p sump dp sky130_fd_pr__cap_mim_m3_1 w=8.63 l=8.63 ; 0.154 pF, the shunt capacitors scaled by R0's conductance
 
 * negative sum, Rf1 and its shunt capacitor
 xrf1n x1n sumn vss sky130_fd_pr__res_xhigh_po w=0.35 l=288.67
-xcf1n x1n sumn sky130_fd_pr__cap_mim_m3_1 w=24.07 l=24.07
+xcf1n sumn x1n sky130_fd_pr__cap_mim_m3_1 w=24.07 l=24.07
 
 * Rf2 and its shunt capacitor
 xrf2n x2n sumn vss sky130_fd_pr__res_xhigh_po w=0.35 l=288.67
-xcf2n x2n sumn sky130_fd_pr__cap_mim_m3_1 w=24.07 l=24.07
+xcf2n sumn x2n sky130_fd_pr__cap_mim_m3_1 w=24.07 l=24.07
 
 * R0, the direct path
 xrd0n dn sumn vss sky130_fd_pr__res_xhigh_po w=0.35 l=2203.47
-xcd0n dn sumn sky130_fd_pr__cap_mim_m3_1 w=8.63 l=8.63
+xcd0n sumn dn sky130_fd_pr__cap_mim_m3_1 w=8.63 l=8.63
 
 * cancel the sum node's back-injection between the integrators
 * Each sum node carries 0.47 of x2, which Rf1 feeds back into x1 as x2 / 4.54 Mohm (and x1

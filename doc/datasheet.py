@@ -634,8 +634,13 @@ def main(argv=None):
 
 
 def relative(path):
+    """A path inside a checkout, relative to that checkout's top, so no machine's folder is printed."""
     path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+    try:
+        top = Path(git("rev-parse", "--show-toplevel", cwd=path if path.is_dir() else path.parent)).resolve()
+    except (DatasheetError, OSError):
+        top = ROOT
+    return str(path.relative_to(top)) if path.is_relative_to(top) else path.name
 
 
 if __name__ == "__main__":

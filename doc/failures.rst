@@ -463,3 +463,29 @@ Incremental bench slower a period than the tran bench
    both ways from its CI deck with the bit, the clock and the internal reset saved: in both,
    none of the 229 bit changes fell while the clock was high, and the internal reset fell at
    32.72 us and rose at 532.72 us, so the two differ in their trajectory, not by a flip.
+
+Integrator 2's CM loop closed inside the stability bench's break
+----------------------------------------------------------------
+:Symptom: once OTA2 and CMFB2 were one cell (integrator2_core), the stability bench at tt
+   stopped on ``meas ac cm2_ugf_hz ... out of interval``: integrator 2's CM loop gain never
+   crossed 0 dB.
+:Cause: the bench breaks each loop at the OTA outputs, and the new cell's CMFB sensed the
+   OTA's own outputs, inside the break, so the loop that the bench opened was closed within
+   the cell.
+:Fix: integrator2_core senses on ports of its own (sensep, sensen), as integrator_core does;
+   integrator2 ties them to its outputs and the bench to the far side of the break.
+:Run: ``signoff sim signoff/modulator.toml stability --corner tt``: CMFB margin of
+   integrator 2 73.56 deg, as before the cell was formed (73.6 deg).
+
+Late latch change in reset at ss_cold
+-------------------------------------
+:Symptom: the first count of latch changes outside a 100 ns window after each rising clock
+   edge read 1 in the incremental run at ss_cold (``signoff run signoff/dac.toml``), at
+   12.34 us, 132 ns after its edge.
+:Cause: the change falls in the 11 periods of reset after pd falls, where both integrators
+   follow and the sum is balanced to microvolts in a run without mismatch, so the StrongARM
+   resolves from almost no input. Every other decision of the run ended within 20 ns.
+:Fix: the window is the comparator's decision budget, 400 ns of the 977 ns clock-high time
+   (``DECISION_WINDOW`` in python/ctsdm). A change later than that would be re-timed wrongly
+   or not at all; a slow but complete decision is no fault of the simulator's step.
+:Run: the same run's post script with the 400 ns window: 0 changes.

@@ -22,6 +22,15 @@ module ctsdm_integrator #(
   real c = ctsdm_params::positive($sformatf("c%0d", Stage));
   real gdac = Stage == 1 ? 1.0 / ctsdm_params::positive("rdac") : 0.0;
 
+  // The DAC level reaches C later than the sum node: Rdac's distributed capacitance and the
+  // edge's kick through the summer's shunt capacitors delay its charge, by dac1_lag in all
+  real lag = Stage == 1 ? ctsdm_params::get_or("dac1_lag", 0.0) : 0.0;
+  real vdac_in = 0.0;
+
+  always @(vdac)
+    if (lag > 0.0) vdac_in <= #(lag) vdac;
+    else vdac_in = vdac;
+
   // OTA, loaded: vout = a (e - k3 e^3) clipped at vmax, pole p, e = vg - vos
   real a = ctsdm_params::positive($sformatf("a%0d", Stage));
   real p = ctsdm_params::positive($sformatf("p%0d", Stage));
@@ -83,7 +92,7 @@ module ctsdm_integrator #(
 
   initial x = 0.0;
 
-  always @(step or u or vdac or rst) begin : advance
+  always @(step or u or vdac_in or rst) begin : advance
     real now, h;
     now = $realtime;
     h = now - t_last;
@@ -97,7 +106,7 @@ module ctsdm_integrator #(
       x = ota_step(x, w, h * omega);
     end
     u_held = u;
-    vdac_held = vdac;
+    vdac_held = vdac_in;
     rst_held = rst;
     if (rst_held) w = 0.0;
   end

@@ -20,6 +20,7 @@ package ctsdm_params;
 
   // Optional names of the model's own, with their defaults
   localparam real StepsPerPeriod = 64.0;  // steps_per_period: integration steps a clock period
+  // dac1_lag: delay of the DAC level into integrator 1's capacitor, s (default 0)
 
   function automatic string path();
     string name;

@@ -36,6 +36,7 @@ MODEL_SOURCES = [
 ]
 FREE_BENCH = ["model/tb/ctsdm_tb_free.sv"]
 INCREMENTAL_BENCH = ["rtl/incremental_controller.sv", "model/tb/ctsdm_tb_incremental.sv"]
+REPLAY_BENCH = ["model/tb/ctsdm_tb_replay.sv"]
 
 BAND = 4e3
 TONE = 1e3
@@ -191,6 +192,31 @@ def free_run(vvp, out, params, seed, level_dbfs, periods, tclk):
     return read_bits(bits_path, periods)
 
 
+def replay(out, params, bits, release_edge, amplitude, states=None):
+    """Run the model's loop filter open loop on a transistor run's bits; return the sum, x1
+    and x2 (columns) at each rising edge after the reset release (one row a bit). With states
+    (x1 and x2 of the transistor run at each of those edges), both integrators restart from
+    them after each sample, so each row is a prediction over one period."""
+    bits_path = out / "replay.bits"
+    samples_path = out / "replay_samples.txt"
+    bits_path.write_text("".join("1\n" if bit > 0 else "0\n" for bit in bits))
+    arguments = [f"+params={params}", f"+amplitude={amplitude:.9g}", f"+release={release_edge}",
+                 f"+bits={bits_path}", f"+samples={samples_path}"]
+    if states is not None:
+        states_path = out / "replay.states"
+        np.savetxt(states_path, np.asarray(states, dtype=float), fmt="%.9e")
+        arguments.append(f"+states={states_path}")
+    vvp = build(out, "replay", "ctsdm_tb_replay", MODEL_SOURCES + REPLAY_BENCH)
+    text = run(vvp, out / "replay.log", arguments)
+    if f"wrote {len(bits)} samples" not in text:
+        raise ModelError(f"the replay bench did not report its {len(bits)} samples, see {out / 'replay.log'}")
+    rows = [line.split() for line in samples_path.read_text().splitlines() if line.strip()]
+    if len(rows) != len(bits) or any(len(row) != 3 for row in rows):
+        raise ModelError(f"{samples_path}: {len(rows)} rows of three where {len(bits)} are needed")
+    samples = np.array([[float(value) for value in row] for row in rows])
+    return samples
+
+
 def measure(bits, tclk, periods):
     return sndr(bits, 1 / tclk, BAND, tone=coherent_tone(TONE, periods, tclk), window_name="hann")
 
@@ -202,7 +228,9 @@ def main(argv=None):
     parser.add_argument("--what", default="sndr,dr,incremental", help="any of sndr, dr, incremental")
     parser.add_argument("--seed", type=int, default=1, help="noise seed")
     parser.add_argument("--periods", type=int, default=16384, help="record of the -5 dBFS SNDR")
-    parser.add_argument("--dr-periods", type=int, default=2048, help="record of each level of the sweep")
+    parser.add_argument("--dr-periods", type=int, default=8192,
+                        help="record of each level of the sweep; at tt 8192 and 16384 periods gave 71.81 "
+                             "and 72.06 dB, 2048 periods 70.28 dB")
     parser.add_argument("--jobs", type=int, default=1, help="simulations at a time (each takes one core)")
     parser.add_argument("--plot", action="store_true", help="write the -5 dBFS spectrum to DIR/psd_model.png")
     args = parser.parse_args(argv)

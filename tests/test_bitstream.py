@@ -8,8 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from ctsdm import (crossings, decisions, mean_absolute_current, mean_current, read_wrdata,  # noqa: E402
-                   sample_bits)
+from ctsdm import (crossings, decisions, latch_changes, mean_absolute_current, mean_current,  # noqa: E402
+                   read_wrdata, sample_bits)
 
 CASES = Path(__file__).resolve().parent / "cases"
 # Generated file: written by ngspice -b clocked_bits.sp in tests/cases, and committed with it
@@ -175,3 +175,53 @@ def test_too_few_samples_fail(time, current):
         mean_current(time, current)
     with pytest.raises(ValueError, match="too few samples"):
         mean_absolute_current(time, current)
+
+
+def clocked_latch(change_delays, periods=8, step=0.1e-9):
+    """A 50 % clock rising at half periods, and a latch that toggles at the given delays after
+    its rising edges (None: no change)."""
+    time = np.arange(0, periods * PERIOD, step)
+    phase = np.mod(time, PERIOD)
+    clock = np.where(phase < PERIOD / 2, 0.0, VDD)
+    latch = np.zeros_like(time)
+    level = 0.0
+    changes = sorted((edge + 0.5) * PERIOD + delay for edge, delay in enumerate(change_delays) if delay is not None)
+    for instant in changes:
+        level = VDD - level
+        latch[time >= instant] = level
+    return time, latch, clock
+
+
+def test_latch_changes_inside_windows_count_zero():
+    print("latch toggling 5 ns after four rising edges")
+    time, latch, clock = clocked_latch([5e-9, None, 5e-9, 5e-9, None, 5e-9])
+    assert latch_changes(time, latch, clock, VDD, 100e-9) == 0
+
+
+def test_latch_change_late_in_period_counts():
+    print("one change 300 ns after its edge, two in their windows")
+    time, latch, clock = clocked_latch([5e-9, 300e-9, None, 5e-9])
+    assert latch_changes(time, latch, clock, VDD, 100e-9) == 1
+    assert latch_changes(time, latch, clock, VDD, 400e-9) == 0
+
+
+def test_latch_change_before_first_edge_counts_unless_skipped():
+    print("a change before the first rising edge")
+    time, latch, clock = clocked_latch([5e-9, 5e-9])
+    latch = np.where(time >= 0.2e-6, latch, VDD)
+    assert latch_changes(time, latch, clock, VDD, 100e-9) == 1
+    assert latch_changes(time, latch, clock, VDD, 100e-9, start=0.3e-6) == 0
+
+
+def test_latch_changes_refuse_a_dead_clock():
+    print("a clock with no rising edge must fail")
+    time, latch, clock = clocked_latch([5e-9])
+    with pytest.raises(ValueError, match="no rising edge"):
+        latch_changes(time, latch, np.zeros_like(clock), VDD, 100e-9)
+
+
+def test_latch_changes_refuse_unequal_records():
+    print("records of different lengths must fail")
+    time, latch, clock = clocked_latch([5e-9])
+    with pytest.raises(ValueError, match="samples"):
+        latch_changes(time, latch[:-3], clock, VDD, 100e-9)

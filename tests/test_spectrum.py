@@ -106,10 +106,24 @@ def test_shaped_noise_matches_theory():
     variance = (2 / (levels - 1)) ** 2 / 12
     frequency = 2 * np.pi * np.arange(length // 2 + 1) / length
     shaped = variance * 2 / length * (2 * np.sin(frequency / 2)) ** 4
-    noise_bins = [index for index in range(2, result.band_bin + 1) if abs(index - result.tone_bin) > 2]
-    expected = 10 * np.log10(result.signal_power / shaped[noise_bins].sum())
+    expected = 10 * np.log10(result.signal_power / shaped[1:result.band_bin + 1].sum())
     print(f"SQNR {result.sndr_db:.2f} dB, theory {expected:.2f} dB")
     assert result.sndr_db == pytest.approx(expected, abs=1.0)
+
+
+def test_white_noise_level_in_short_records():
+    print("reading white noise of known level in 200 records of 2048 periods")
+    length = 2048
+    sigma = 1e-3
+    generator = np.random.default_rng(11)
+    expected = sigma**2 * BAND / (SAMPLE_RATE / 2)
+    readings = []
+    for _ in range(200):
+        samples = sine(MINUS_5_DBFS, TONE, length) + generator.normal(0.0, sigma, length)
+        readings.append(sndr(samples, SAMPLE_RATE, BAND, TONE).noise_power)
+    error_db = 10 * np.log10(np.mean(readings) / expected)
+    print(f"in-band noise {error_db:+.2f} dB from its known level")
+    assert abs(error_db) < 0.5
 
 
 def test_ideal_second_order_modulator():

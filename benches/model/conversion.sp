@@ -1,4 +1,7 @@
 Incremental conversion of +0.2 FS from power-down on transistors
+.include circuits/integrator2_core.spice
+.include circuits/integrator1_rc.spice
+.include circuits/integrator2_rc.spice
 .include circuits/integrator.spice
 .include circuits/comparator.spice
 .include circuits/retimer.spice
@@ -31,8 +34,8 @@ cbit bit 0 10f
 .tran 10n {tstop} 0 200n
 .control
 set num_threads=1
-save v(bit) v(clk) v(xdut.x1.rsti)
+save v(bit) v(clk) v(xdut.x1.rsti) v(xdut.x1.latp) v(xdut.x1.sump) v(xdut.x1.sumn) v(xdut.x1.x1p) v(xdut.x1.x1n) v(xdut.x1.x2p) v(xdut.x1.x2n)
 run
-wrdata conversion.txt v(bit) v(clk) v(xdut.x1.rsti)
+wrdata conversion.txt v(bit) v(clk) v(xdut.x1.rsti) v(xdut.x1.latp) v(xdut.x1.sump) v(xdut.x1.sumn) v(xdut.x1.x1p) v(xdut.x1.x1n) v(xdut.x1.x2p) v(xdut.x1.x2n)
 .endc
 .end

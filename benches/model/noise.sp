@@ -1,4 +1,7 @@
 Input-referred noise of the loop filter at the corner
+.include circuits/integrator2_core.spice
+.include circuits/integrator1_rc.spice
+.include circuits/integrator2_rc.spice
 .include circuits/integrator.spice
 .include circuits/comparator.spice
 
@@ -23,9 +26,9 @@ einp inp vcm diff 0 0.5
 einn inn vcm diff 0 -0.5
 
 * loop filter, wired as at the top level, the comparator as load
-xint1 vdd 0 ibias pd pdb vcm rst rstb inp inn vg1p vg1n x1p x1n pbias integrator1
+xint1 vdd 0 ibias pd pdb vcm rst rstb inp inn dacp dacn vg1p vg1n x1p x1n pbias integrator1
 xint2 vdd 0 pd pdb vcm rst rstb x1p x1n x2p x2n pbias integrator2
-xdac vdd 0 vcm vcm dsel dselb dacp dacn vg1n vg1p dac
+xdac vdd 0 vcm vcm dsel dselb dacp dacn dac
 xsum 0 x1p x1n x2p x2n dacn dacp sump sumn summer
 xcmp vdd 0 gclk pd sump sumn latp latn comparator
 

@@ -1,4 +1,7 @@
 Loaded OTA gain, pole and DC transfer at the corner
+.include circuits/integrator2_core.spice
+.include circuits/integrator1_rc.spice
+.include circuits/integrator2_rc.spice
 .include circuits/integrator.spice
 .include circuits/comparator.spice
 
@@ -30,8 +33,7 @@ xcmp1 vdd 0 gclk pd s1p s1n l1p l1n comparator
 * OTA2 with its CMFB and CM load capacitors, loaded by the summer
 r2p inps g2p 1k
 r2n inns g2n 1k
-xota2 vdd 0 g2p g2n o2p o2n pbias cmctl2 ota
-xcmfb2 vdd 0 o2p o2n vcm pbias pd cmctl2 cmfb
+xcore2 vdd 0 pd vcm g2p g2n o2p o2n o2p o2n pbias integrator2_core
 xccp o2p 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xccn o2n 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xsum2 0 vcm vcm o2p o2n vcm vcm s2p s2n summer

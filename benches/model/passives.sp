@@ -1,4 +1,7 @@
 Loop passives and summer weights at the corner
+.include circuits/integrator2_core.spice
+.include circuits/integrator1_rc.spice
+.include circuits/integrator2_rc.spice
 .include circuits/integrator.spice
 .include circuits/comparator.spice
 
@@ -13,7 +16,7 @@ vpd pd 0 0
 * R1 and R2: input driven, virtual grounds held by sources that read the current
 vr1in r1in 0 dc 0.6 ac 1
 vr1g r1gp 0 0.6
-xr1 0 vdd rst rstb r1in vcm r1gp vcm vcm vcm integrator1_rc
+xr1 0 vdd rst rstb r1in vcm vcm vcm r1gp vcm vcm vcm integrator1_rc
 vr2in r2in 0 dc 0.6 ac 1
 vr2g r2gp 0 0.6
 xr2 0 vdd rst rstb r2in vcm r2gp vcm vcm vcm integrator2_rc
@@ -21,17 +24,15 @@ xr2 0 vdd rst rstb r2in vcm r2gp vcm vcm vcm integrator2_rc
 * C1 and C2: output driven, virtual grounds held
 vc1out c1on 0 dc 0.6 ac 1
 vc1g c1gp 0 0.6
-xc1 0 vdd rst rstb vcm vcm c1gp vcm vcm c1on integrator1_rc
+xc1 0 vdd rst rstb vcm vcm vcm vcm c1gp vcm vcm c1on integrator1_rc
 vc2out c2on 0 dc 0.6 ac 1
 vc2g c2gp 0 0.6
 xc2 0 vdd rst rstb vcm vcm c2gp vcm vcm c2on integrator2_rc
 
-* Rdac: both references and the DAC node driven alike, so no current flows in the switches
-vdsel dsel 0 {vdd}
-vdselb dselb 0 0
+* Rdac: DAC node driven, the virtual ground it crosses into held
 vrdref rdref 0 dc 0.6 ac 1
-vrdg rdgp 0 0.6
-xrdac vdd 0 rdref rdref dsel dselb rdref vcm rdgp vcm dac
+vrdg rdgn 0 0.6
+xrdac 0 vdd rst rstb vcm vcm rdref vcm vcm rdgn vcm vcm integrator1_rc
 
 * summer weights, one port pair driven a time, the comparator as load
 vw1p w1p 0 dc 0.6 ac 0.5

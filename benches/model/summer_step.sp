@@ -1,6 +1,7 @@
 Direct-path step and DAC level at the corner
 .include circuits/comparator.spice
 .include circuits/retimer.spice
+.include circuits/integrator1_rc.spice
 
 * power-up: every source starts at zero and reaches its value at tpower
 .param tpower = 0.4u
@@ -33,7 +34,8 @@ rvgn cm vgn 10k
 
 * loop blocks, wired as at the top level
 xret vdd 0 clk pd rst latp latn gclk bit rsti rstib pdi pdib dsel dselb retimer
-xdac vdd 0 refp refn dsel dselb dacp dacn vgn vgp dac
+xdac vdd 0 refp refn dsel dselb dacp dacn dac
+xrdac 0 vdd 0 vdd cm cm dacp dacn vgp vgn cm cm integrator1_rc
 xsum 0 x1p x1n x2p x2n dacn dacp sump sumn summer
 xcmp vdd 0 gclk pdi sump sumn latp latn comparator
 

@@ -5,6 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
+# The comparator's decision budget after the strobe, within the 977 ns clock-high time. A
+# latch change later than this after a rising clock edge is no decision. Inputs balanced to
+# microvolts, as in reset, resolve late: 132 ns was seen at ss_cold.
+DECISION_WINDOW = 400e-9
+
 
 @dataclass
 class Waveforms:
@@ -127,6 +132,32 @@ def decisions(path, signal, clock, vdd, edge="rising", start=0.0, count=None):
             raise ValueError(f"{path}: {edges.size} {edge} clock edges found where {count} are needed")
         edges = edges[:count]
     return edges, sample_bits(waveforms.time, waveforms.column(signal), edges, vdd)
+
+
+def latch_changes(time, latch, clock, vdd, window, start=None):
+    """Count the changes of a latch output that fall outside the decision window.
+
+    A change counts as a decision when it lies within `window` seconds after a
+    rising clock edge; every other change is returned in the count. Changes
+    before `start` (in seconds, default the first sample) are skipped.
+    """
+    time = np.asarray(time, dtype=float)
+    latch = np.asarray(latch, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if not time.shape == latch.shape == clock.shape:
+        raise ValueError(f"time, latch and clock hold {time.size}, {latch.size} and {clock.size} samples")
+    if window <= 0:
+        raise ValueError(f"the decision window must be positive, not {window}")
+    edges = crossings(time, clock, vdd / 2, "rising")
+    if edges.size == 0:
+        raise ValueError("the clock has no rising edge in the record")
+    changes = np.sort(np.concatenate([crossings(time, latch, vdd / 2, "rising"),
+                                      crossings(time, latch, vdd / 2, "falling")]))
+    if start is not None:
+        changes = changes[changes >= start]
+    last_edge = np.searchsorted(edges, changes, side="right") - 1
+    inside = (last_edge >= 0) & (changes - edges[np.maximum(last_edge, 0)] <= window)
+    return int(np.count_nonzero(~inside))
 
 
 def _check_record(time, current):

@@ -53,14 +53,34 @@ def power_spectrum(samples, window_name="hann"):
     return power
 
 
+def hidden_noise_filled(power, dc_bins, low, high, band_bin, span):
+    """In-band bins 1 to band_bin, with the DC bins and the lobe from low to high
+    replaced by the mean of up to `span` counted bins on each side."""
+    bins = np.arange(band_bin + 1)
+    counted = (bins >= dc_bins) & ((bins < low) | (bins > high))
+    if not counted.any():
+        raise ValueError(f"no in-band bin is left for the noise between bin {dc_bins} and bin {band_bin}")
+    counted_bins = bins[counted]
+    filled = power[:band_bin + 1].copy()
+    for hidden in bins[1:][~counted[1:]]:
+        below = counted_bins[counted_bins < hidden][-span:]
+        above = counted_bins[counted_bins > hidden][:span]
+        filled[hidden] = power[np.concatenate([below, above])].mean()
+    return filled[1:]
+
+
 def sndr(samples, sample_rate, band, tone=None, window_name="hann", dc_bins=None):
     """SNDR in a band from DC to `band` Hz.
 
     The signal is the main lobe around the tone. When no tone frequency is
     given, the largest in-band bin above the DC bins is taken. The lowest
-    `dc_bins` bins (by default the window's main lobe) are left out of both
-    signal and noise, and everything else in band counts as noise and
-    distortion.
+    `dc_bins` bins (by default the window's main lobe) are left out of the
+    signal, and everything else in band counts as noise and distortion.
+
+    The noise stands for every in-band bin from 1 to the band edge. Bins that
+    the DC and the tone's lobe hide get the mean of the nearest counted bins
+    on either side, so white noise reads its level in a short record, and a
+    shaped noise is read a little high near DC.
     """
     power = power_spectrum(samples, window_name)
     length = len(samples)
@@ -85,7 +105,7 @@ def sndr(samples, sample_rate, band, tone=None, window_name="hann", dc_bins=None
 
     # Split signal from noise
     signal_power = power[low:high + 1].sum()
-    noise_power = power[dc_bins:band_bin + 1].sum() - signal_power
+    noise_power = hidden_noise_filled(power, dc_bins, low, high, band_bin, lobe + 1).sum()
     if noise_power <= 0:
         raise ValueError("no noise was found in band, so the SNDR is unbounded")
     return SndrResult(
