@@ -96,7 +96,8 @@ step-check: venv rtl layout
 	rm -rf build/step_check
 	signoff sim $(CONFIG) incremental --corner ff_hot --samples 0 --out build/step_check/bench
 	signoff sim $(CONFIG) incremental --corner ff_hot --samples 0 --at step_check=1 --out build/step_check/fine
-	$(VENV)/bin/python benches/step_check.py build/step_check/bench build/step_check/fine
+	$(VENV)/bin/python benches/step_check.py build/step_check/bench/spec/incremental/ff_hot \
+	  build/step_check/fine/spec/incremental/ff_hot_step_check_1.0
 
 # outside CI: the model over RC scale and clock duty, into doc/model_sweep.rst and its plot
 MODEL_PARAMS ?= tests/cases/model_params_tt.txt

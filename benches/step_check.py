@@ -5,14 +5,14 @@ from pathlib import Path
 
 
 def read_bits(folder):
-    """The window's bits of the one incremental run under a signoff output folder."""
-    paths = sorted(Path(folder).glob("spec/incremental/*/bits.txt"))
-    if len(paths) != 1:
-        raise SystemExit(f"{folder}: {len(paths)} incremental runs with bits.txt, one is needed")
-    text = paths[0].read_text().strip()
+    """The window's bits of one incremental run's folder."""
+    path = Path(folder) / "bits.txt"
+    if not path.is_file():
+        raise SystemExit(f"{path}: no such file")
+    text = path.read_text().strip()
     if not text or set(text) - {"0", "1"}:
-        raise SystemExit(f"{paths[0]}: not a line of bits")
-    print(f"read {len(text)} bits from {paths[0]}")
+        raise SystemExit(f"{path}: not a line of bits")
+    print(f"read {len(text)} bits from {path}")
     return text
 
 
@@ -31,5 +31,5 @@ def main(bench, fine):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        raise SystemExit("usage: step_check.py BENCH_RUN_FOLDER FINE_RUN_FOLDER")
+        raise SystemExit("usage: step_check.py BENCH_RUN_FOLDER FINE_RUN_FOLDER (each holding bits.txt)")
     main(*sys.argv[1:])
