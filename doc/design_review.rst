@@ -48,8 +48,11 @@ pending list.
      - A 16 Mohm R0 of poly is a distributed line behind about 1 Mohm and delivers only about
        45 % of the direct-path step by the next sample, about 9 dB of SQNR.
      - Close to blocking the SNDR rows
-     - Every summing resistor shunted by a MIM capacitor in the ratio of its conductance; R0
-       netlisted in at least ten segments.
+     - Every summing resistor shunted by a MIM capacitor in the ratio of its conductance. R0 is
+       one res_xhigh_po device, since a chain of segments gave false operating points at
+       kilovolts (Design failures, "False operating points fed by the summer's resistor
+       chains"), so its distributed capacitance is simulated only once the summer is drawn and
+       extracted (item 22 below).
      - The row ``summer_step`` holds the direct-path step sampled at T/2 to at least 0.95 of
        its final value at every corner (``summer`` bench); ``tran`` ``sndr_db``.
    * - 5
@@ -158,3 +161,125 @@ pending list.
        Rf2. Crossed 4.54 Mohm branches between the integrator outputs cancel it, and C1 and C2
        are 9 % larger, placing RC at 1.20 T/c.
      - Row ``sndr_every_corner`` on ``tran`` (at least 58 dB) at every corner.
+
+Review of the built design
+--------------------------
+
+The design with every row of the specification built, and integrator 1's core drawn, was read
+and partly run by a designer who had no part in it, and the README's two commands were tried on
+a fresh clone. The items keep the numbers of that review, 15 to 26, which follow on from the
+table above but are numbered apart from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 15
+     - After a clone, ``make tran`` stopped with "there is no file
+       build/layout/integrator_core.gds": the main job did not build the layout it simulates.
+     - The main job fails for a new user
+     - ``make tran`` depends on ``layout``, which draws every leaf in ``LAYOUT_CELLS`` by one
+       pattern rule, each in its own folder.
+     - ``make tran`` on a fresh clone with an empty HOME; ``.ci/run`` on a fresh clone runs
+       ``make test``.
+   * - 16
+     - The comparator decides in 0.8 ns at ff_hot, within one or two forced steps of the
+       clock, and only the internal reset was guarded in the long benches, so a decision that
+       depended on the step would have gone unseen.
+     - Could void any transistor figure
+     - The tran, incremental and model conversion runs count the latch output's changes
+       later than 400 ns (the comparator's decision budget) after a rising clock edge.
+     - Rows ``latch_quiet_tran``, ``latch_quiet_incremental`` and
+       ``latch_quiet_model_conversion``, zero at every corner. ``make step-check`` (outside
+       CI) runs the ff_hot conversion at the bench's settings and at reltol 1e-4 with 0.2 ns
+       steps from 1 to 10 ns after every rising edge: on the netlists of commit aac0ca1 with
+       integrator 2's core as a schematic, 8 of 256 bits differ
+       (bits 28 to 31 read 1001 against 0110, and four more at 55 to 59), each a local
+       reordering of the same pulses, so both give code 13108 (0.0012 % FS), and neither run
+       has a late latch change. The sum was not saved, so it was not checked how close to zero
+       those decisions were.
+   * - 17
+     - The model was compared with transistors only at DC, and read 2.6 dB above them on the
+       tran record at tt, unexplained.
+     - The binding SNDR row rests on the model
+     - The model bench replays the transistor conversion's bits through the model's loop
+       filter, restarting both integrators from the transistor outputs at each strobe, and
+       compares the sampled sum. This showed that the DAC's charge reaches C1 about 140 ns
+       (tt) to 180 ns (ss_cold) later than the model had it, from Rdac's distributed
+       capacitance and the edge's kick through the summer's shunt capacitors. The model now
+       takes a fitted ``dac1_lag``, which cut the rms difference from 12.2 to 3.5 % of the DAC
+       step at tt. The SNDR gap is the transistor loop's third harmonic (-64.7 dBc at ss_cold
+       against -75.6 dBc in the model), whose source is not located yet.
+     - Row ``dynamic_agreement`` (at most 10 % of the DAC step, every corner); the gap stands
+       in the pending list as ``model-distortion``.
+   * - 18
+     - On 2048 periods the SNDR counted 10 of the 16 in-band bins as noise, about 2 dB low for
+       white noise.
+     - Optimistic short-record figures
+     - Bins hidden by DC and the tone's lobe take the mean of the nearest counted bins, so the
+       noise stands for every in-band bin. The model's dynamic-range sweep uses 8192 periods a
+       level (71.81 dB at tt against 72.06 dB on 16384 and 70.28 dB on 2048, tt parameter
+       file).
+     - ``tests/test_spectrum.py``: white noise of known level in 200 records of 2048 periods
+       reads within 0.5 dB (the old count read -2.2 dB).
+   * - 19
+     - In power-down the DAC still connects the references through Rdac and R1 to the input,
+       about 84 nA (an estimate) that no figure shows.
+     - Hidden power-down current
+     - Not built yet: the DAC switches open in power-down, with the drawn DAC.
+     - Pending (``review-19``).
+   * - 20
+     - At ss_cold the top mirror sits about 40 mV above its compliance point and a vcm 30 mV
+       high starves it; no bench varied vcm.
+     - The headroom rule unproven over the vcm range
+     - vcm is stated as 0.60 V +-15 mV and is a parameter of the stability bench
+       (``vcm_ref``).
+     - Rows ``cmfb_margin_vcm_ends``, ``cmfb_margin_2_vcm_ends``,
+       ``integrator_margin_vcm_ends``, ``cm_settled_1_vcm_ends``, ``cm_settled_2_vcm_ends``,
+       ``top_mirror_headroom_vcm_ends`` and ``bottom_mirror_headroom_vcm_ends`` at ss_cold
+       with vcm at 0.585 V and 0.615 V.
+   * - 21
+     - The summer's shunt capacitors had their bottom plates on the sum nodes.
+     - Adds about 50 fF of plate to each sum node once drawn
+     - The six capacitors are turned: top plates on sump and sumn, bottom plates on x1, x2
+       and the DAC nodes.
+     - ``summer`` at tt: direct-path step 0.998 after the turn; the drawn summer comes with
+       the rest of the loop.
+   * - 22
+     - Review row 4 said R0 is ten segments; it is one device.
+     - A stale record
+     - Row 4 updated. R0's distributed capacitance is simulated once the summer is drawn.
+     - Pending (``review-22``) until the summer is drawn.
+   * - 23
+     - tran at ss_cold already took 1268 s of its 1200 s, and every drawn leaf adds devices.
+     - Breaks the CPU budget
+     - Dummies drawn as poly stripes (integrator 1's core from 147 to 127 devices), OTA2's
+       inverters in the fewest even fingers at the same density (6 of 15/0.72 and 2 of
+       16/4), the leaves' configurations run beside the modulator's.
+     - Still over the budget with both integrators extracted: pending (``tran-cpu-time``).
+   * - 24
+     - One supply ring hides the bias current of the wake-up row, and extraction renames
+       internal probes.
+     - Voids the wake-up row on the drawn macro
+     - Not built yet: separate vdda and vddd pins and labels in the top cell come with the
+       drawn macro.
+     - Pending (``review-24``).
+   * - 25
+     - OTA2's top mirror drawn on 16/4 fingers would raise its current 3.2 % and move the
+       settled CM about 2.6 mV.
+     - Reaches the 5 mV CM row at ff_hot under mismatch
+     - integrator2_core draws the top mirror as sixteen fingers of 15.5/4 um, as netlisted,
+       in rows of its own.
+     - LVS of ``integrator2_core``; rows ``cm_settled_2`` and ``cm_settled_2_mismatch`` on
+       the extracted core.
+   * - 26
+     - A length change mid-window runs a window of the wrong length; the words at 512 periods;
+       the residual at 64; a floating swap pin.
+     - Wrong codes in the planned modes
+     - Not built yet: the modes come after the macro is drawn.
+     - Pending (``review-26``).

@@ -489,3 +489,72 @@ Late latch change in reset at ss_cold
    (``DECISION_WINDOW`` in python/ctsdm). A change later than that would be re-timed wrongly
    or not at all; a slow but complete decision is no fault of the simulator's step.
 :Run: the same run's post script with the 400 ns window: 0 changes.
+
+The model's DAC charge too early in integrator 1
+------------------------------------------------
+:Symptom: replayed on the transistor conversion's bits, with both integrators restarted from
+   the transistor outputs at each strobe, the model's sampled sum differed from the
+   transistors' by 12.2 % of the DAC step rms at tt (12.1 % at ss_cold).
+:Cause: fitted to the two pulses that each period spans, x1's change in the transistor run
+   takes 46.3 mV per DAC level from the second half of pulse k and 31.7 mV from the first half
+   of pulse k + 1, where the model takes 40.5 and 39.1 mV: the DAC's charge reaches C1 later
+   than the model had it. Rdac's distributed capacitance and the DAC edge's kick through the
+   summer's shunt capacitors into the integrator outputs (x2 jumps by about 12 mV at each edge
+   and recovers in about 0.3 us) both delay it.
+:Fix: the model delays the DAC level into integrator 1 by ``dac1_lag``, which the model bench
+   fits from the same conversion before it runs the model: 141 ns at tt, 183 ns at ss_cold.
+   The replay then differs by 3.5 % (tt) and 3.0 % (ss_cold) of the DAC step.
+:Run: ``signoff sim signoff/modulator.toml model`` at tt and ss_cold before commit aac0ca1;
+   row ``dynamic_agreement``.
+
+Model SNDR above the transistors'
+---------------------------------
+:Symptom: the model reads 2 to 3 dB above the transistors on the same record: 70.12 against
+   67.48 dB at tt (commit 8208d7a, noise off), and with the fitted lag 67.69 dB (model, 16384
+   periods, noise on) against 64.31 dB (tran, 2048 periods) at ss_cold.
+:Cause: found in part. The transistor record at ss_cold holds a third harmonic of -64.7 dBc
+   (bin 12 of 2048, in band), where the model's 16384-period record holds -75.6 dBc, so the
+   transistors' SNDR is set by distortion that the model leaves out. The dynamic agreement of
+   3 % of the DAC step rules out the loop filter's linear dynamics. Its source (the input
+   resistors' voltage coefficient, OTA1's large-signal behaviour or the DAC's edges) is not
+   located.
+:Fix: none yet; the item stands as ``model-distortion`` in the pending list. The transistor
+   SNDR row holds at least 58 dB at every corner, so the binding row is covered on
+   transistors too.
+:Run: ``signoff sim signoff/modulator.toml tran --corner ss_cold`` and ``model`` at ss_cold,
+   both before commit aac0ca1; the harmonics read from their bit records.
+
+Planted faults that no longer reached a simulation
+--------------------------------------------------
+:Symptom: with integrator 1's array and integrator 2's core drawn, the capacitor-digit fault
+   no longer applied (its schematic line had moved into integrator1_rc), and the CMFB
+   sense-device fault patched a schematic that no bench simulates for integrator 2 any more.
+:Cause: a drawn leaf is simulated from its extraction, so a schematic slip in it shows only
+   as an LVS mismatch.
+:Fix: the model fault is now a lost digit in the summer's Rf2, a leaf still simulated from its
+   schematic (``spec:sndr``); the sense-device fault is caught by LVS of integrator 2's core,
+   as its first lines now say.
+:Run: each patch applied with ``patch -p1 --dry-run``; both entries in the CI run named in the
+   README.
+
+MIM units extract above their drawn value
+-----------------------------------------
+:Symptom: the extraction of integrator1_rc puts 188 fF a side in parallel with C1's 3.91 pF
+   (4.8 %), and that of integrator2_rc about 54 fF a side with C2 (4.5 %).
+:Cause: Magic's extraction rules count the met4-over-met3 overlap inside each MIM unit on top
+   of the device, about 22 to 27 fF a unit, where in silicon the capm plate lies between them.
+:Fix: none in the layout: the drawn capacitors keep their true value and the benches simulate
+   RC about 5 % high, inside the loop's RC window (0.8 to 1.5 of the ideal value).
+:Run: ``signoff extract`` of both arrays, and one generated unit alone.
+
+tran over its CPU budget with the arrays extracted
+--------------------------------------------------
+:Symptom: the tran run at ss_cold took 1481 s of CPU with both integrators' arrays extracted,
+   against 1268 s before and a budget of 1200 s.
+:Cause: each of the 60 res_high_po segments of R1, Rdac and R2 is a kit subcircuit with two
+   resistors, two capacitors and two models of its own, and the extraction adds about 330
+   wiring capacitors.
+:Fix: not yet met. Integrator 1's core lost its 20 dummy devices (poly stripes instead) and
+   OTA2's inverters use the fewest even fingers; the next lever is fewer, longer drawn
+   segments. The item stands as ``tran-cpu-time`` in the pending list.
+:Run: ``signoff sim signoff/modulator.toml tran --corner ss_cold`` before commit aac0ca1.

@@ -401,3 +401,14 @@ proc link {net y from to} {
     via3 $to $y
     rect m4 [expr {min($from, $to) - 0.165}] [expr {$y - 0.2}] [expr {max($from, $to) + 0.165}] [expr {$y + 0.2}]
 }
+
+# Write the top cell and its generated devices, and the GDS, into the working folder.
+proc write_cell {name} {
+    select top cell
+    set size [box size]
+    cellname delete (UNNAMED)
+    puts "$name: [format %.2f [expr {[lindex $size 0] * 0.005}]] x [format %.2f [expr {[lindex $size 1] * 0.005}]] um"
+    writeall force
+    gds write $name.gds
+    puts "wrote $name.gds"
+}

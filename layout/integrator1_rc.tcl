@@ -363,12 +363,5 @@ foreach net $ports {
     incr index
 }
 
-# write the cell
-select top cell
-set size [box size]
-cellname delete (UNNAMED)
-puts "integrator1_rc: [format %.2f [expr {[lindex $size 0] * 0.005}]] x [format %.2f [expr {[lindex $size 1] * 0.005}]] um"
-writeall force
-gds write integrator1_rc.gds
-puts "wrote integrator1_rc.gds"
+write_cell integrator1_rc
 quit -noprompt

@@ -194,12 +194,5 @@ foreach net $ports {
     incr index
 }
 
-# write the cell
-select top cell
-set size [box size]
-cellname delete (UNNAMED)
-puts "integrator2_core: [format %.2f [expr {[lindex $size 0] * 0.005}]] x [format %.2f [expr {[lindex $size 1] * 0.005}]] um"
-writeall force
-gds write integrator2_core.gds
-puts "wrote integrator2_core.gds"
+write_cell integrator2_core
 quit -noprompt

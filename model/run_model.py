@@ -34,9 +34,9 @@ MODEL_SOURCES = [
     "model/ctsdm_dac.sv",
     "model/ctsdm_model.sv",
 ]
-FREE_BENCH = ["model/tb/ctsdm_tb_free.sv"]
-INCREMENTAL_BENCH = ["rtl/incremental_controller.sv", "model/tb/ctsdm_tb_incremental.sv"]
-REPLAY_BENCH = ["model/tb/ctsdm_tb_replay.sv"]
+FREE_BENCH = ["model/tb/ctsdm_clock.sv", "model/tb/ctsdm_tb_free.sv"]
+INCREMENTAL_BENCH = ["rtl/incremental_controller.sv", "model/tb/ctsdm_clock.sv", "model/tb/ctsdm_tb_incremental.sv"]
+REPLAY_BENCH = ["model/tb/ctsdm_clock.sv", "model/tb/ctsdm_tb_replay.sv"]
 
 BAND = 4e3
 TONE = 1e3

@@ -10,11 +10,10 @@ module ctsdm_tb_free;
   localparam int InputSteps = 16;  // input updates a period, each held
 
   real tclk = ctsdm_params::positive("tclk");
-  real duty = ctsdm_params::positive("duty");
   real fs_peak = ctsdm_params::positive("fs_peak");
 
   real vin = 0.0;
-  logic clk = 1'b0;
+  logic clk;
   logic pd = 1'b0;
   logic rst = 1'b1;
   logic bitq;
@@ -44,17 +43,7 @@ module ctsdm_tb_free;
     if (bits_file == 0) $fatal(1, "cannot write %s", bits_path);
   end
 
-  // Clock: first rise at T/4 as in the transistor benches, high for duty T
-  initial begin : clock
-    longint count;
-    #(tclk / 4);
-    for (count = 0; ; count++) begin
-      clk = 1'b1;
-      #(tclk / 4 + (count + duty) * tclk - $realtime);
-      clk = 1'b0;
-      #(tclk / 4 + (count + 1) * tclk - $realtime);
-    end
-  end
+  ctsdm_clock clock (.clk(clk));
 
   // Input from time zero, held over each of its steps
   initial begin : source

@@ -13,12 +13,11 @@ module ctsdm_tb_incremental;
   localparam real TimeLimit = 1.0e-3;
 
   real tclk = ctsdm_params::positive("tclk");
-  real duty = ctsdm_params::positive("duty");
   real fs_peak = ctsdm_params::positive("fs_peak");
 
   real vin = 0.0;
   real amplitude;
-  logic clk = 1'b0;
+  logic clk;
   logic pd = 1'b1;
   logic reset_n = 1'b0;
   logic convert = 1'b0;
@@ -46,17 +45,7 @@ module ctsdm_tb_incremental;
       .result(result)
   );
 
-  // Clock: first rise at T/4 as in the transistor benches, high for duty T
-  initial begin : clock
-    longint count;
-    #(tclk / 4);
-    for (count = 0; ; count++) begin
-      clk = 1'b1;
-      #(tclk / 4 + (count + duty) * tclk - $realtime);
-      clk = 1'b0;
-      #(tclk / 4 + (count + 1) * tclk - $realtime);
-    end
-  end
+  ctsdm_clock clock (.clk(clk));
 
   initial begin
     if (!$value$plusargs("amplitude=%f", amplitude)) $fatal(1, "no +amplitude");

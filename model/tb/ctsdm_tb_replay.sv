@@ -14,7 +14,6 @@
 module ctsdm_tb_replay;
 
   real tclk = ctsdm_params::positive("tclk");
-  real duty = ctsdm_params::positive("duty");
   real fs_peak = ctsdm_params::positive("fs_peak");
 
   real vin = 0.0;
@@ -22,7 +21,7 @@ module ctsdm_tb_replay;
   real x1;
   real x2;
   real y;
-  logic clk = 1'b0;
+  logic clk;
   logic step;
   logic rst_i = 1'b1;
   logic bitq = 1'b0;
@@ -106,17 +105,7 @@ module ctsdm_tb_replay;
     vin = amplitude * fs_peak;
   end
 
-  // Clock: first rise at T/4 as in the transistor benches, high for duty T
-  initial begin : clock
-    longint count;
-    #(tclk / 4);
-    for (count = 0; ; count++) begin
-      clk = 1'b1;
-      #(tclk / 4 + (count + duty) * tclk - $realtime);
-      clk = 1'b0;
-      #(tclk / 4 + (count + 1) * tclk - $realtime);
-    end
-  end
+  ctsdm_clock clock (.clk(clk));
 
   // Release the reset at the given falling edge and set each bit at the falling edges from there
   initial begin : replay

@@ -118,6 +118,7 @@ On a machine with the tools below, from the repository root:
 make tran    # main job: the tt transistor run, prints SNDR and power, writes build/psd_tt.png
 make test    # the tests: pytest, then signoff run on every configuration in signoff/
 make model-sweep   # outside CI: the model over RC scale and clock duty (document Model sweep)
+make step-check    # outside CI: one ff_hot conversion at the bench's settings and with 0.2 ns steps, bit by bit
 make datasheet     # after a whole sign-off run: the datasheet from its results
 ```
 
@@ -131,7 +132,7 @@ make datasheet     # after a whole sign-off run: the datasheet from its results
 | ngspice 45 with XSPICE d_cosim | every simulation; the controller runs inside it through Icarus |
 | Icarus Verilog (iverilog) | builds the incremental controller for d_cosim, its reset test and its bench around the model |
 | OpenROAD flow scripts at `$FLOW_HOME`, with Yosys and OpenROAD | place and route the controller on sky130hd (`flow/`) |
-| Magic | draws integrator 1's core from the kit's device generators (`make layout`) |
+| Magic | draws the leaves from the kit's device generators (`make layout`) |
 | KLayout with its Python module | renders the layout picture (`make layout-picture`); signoff runs the kit's DRC deck in it |
 | SKY130 PDK (sky130A) under `$PDK_ROOT` | device models and standard cells |
 | Python 3.11 | measurement code; numpy, scipy, matplotlib and pytest are pinned in `requirements.txt` and installed into `build/venv` by make |
@@ -143,7 +144,7 @@ make datasheet     # after a whole sign-off run: the datasheet from its results
 | vdd, vss | supply | | 1.62 to 1.98 V, one supply for analog and macro logic |
 | inp, inn | input | analog | differential input, full scale 0.667 Vpp (0.3335 V differential peak), common mode at vcm |
 | vrefp, vrefn | input | analog | DAC references, vcm + 0.16675 V and vcm - 0.16675 V |
-| vcm | input | analog | 0.60 V reference for the input, the DAC and both CMFB loops (see below) |
+| vcm | input | analog | 0.60 V +-15 mV reference for the input, the DAC and both CMFB loops (see below) |
 | ibias | input | analog | 500 nA bias current, sunk into an NMOS diode |
 | clk | input | digital | 512 kHz, 48 to 52 % duty, rail to rail |
 | pd | input | digital | power-down, active high |
@@ -154,7 +155,9 @@ vcm is 0.60 V. The OTA needs Vgs,n + 0.1 V <= vcm <= vdd - 0.1 V - Vsg,p at its 
 density (0.5 uA per inverter in OTA2, 1 uA in OTA1's devices of twice the width). At
 ss_cold the inverter's operating point gives Vgs,n = 0.466 V and
 Vsg,p = 0.888 V, so vcm must lie between 0.566 V and 0.632 V. At ff_hot the window is
-0.491 V to 1.169 V. 0.60 V sits in the middle of the narrower ss_cold window. Full scale (FS)
+0.491 V to 1.169 V. 0.60 V sits in the middle of the narrower ss_cold window, and the stability
+and headroom rows hold at ss_cold with vcm at 0.585 V and 0.615 V, so vcm may be off by 15 mV
+either way. Full scale (FS)
 in every figure is the 0.3335 V differential peak, so 1 % FS is 3.335 mV.
 
 ## Normal operation
@@ -164,19 +167,29 @@ average: bit 1 selects the DAC level +FS and bit 0 the level -FS. The loop filte
 from the NTF (1 - z^-1)^2 with NRZ pulses delayed by half a period, with c1 = 0.3, c2 = 0.5,
 d1 = d2 = 6.67 and d0 = 0.875, and each RC placed at 1.20 times T/c.
 
-| Block | File | Contents |
-|---|---|---|
-| ota | `circuits/ota.spice` | integrator 2's OTA: two inverters at 0.5 uA each between a shared top mirror and a bottom sink that the CMFB drives |
-| ota1 | `circuits/ota1.spice` | integrator 1's OTA: the same circuit with every device twice as wide, 1 uA per inverter, for 30 dB of loaded gain at ff_hot |
-| cmfb | `circuits/cmfb.spice` | one lvt PMOS pair for each output against vcm, setting the bottom sink |
-| bias | `circuits/bias.spice` | ibias diode, PMOS gate line, start-up kick, power-down clamps |
-| integrator_core | `circuits/integrator_core.spice` | ota, cmfb and bias of integrator 1, drawn by `layout/integrator_core.tcl` (`make layout`) |
-| integrator1, integrator2 | `circuits/integrator.spice` | R in 10 segments, C and reset transmission gates around each core |
-| dac | `circuits/dac.spice` | lvt transmission gates from vrefp and vrefn, Rdac in 10 segments |
-| summer | `circuits/summer.spice` | Rf1, Rf2 and R0 in res_xhigh_po, 10 segments each, MIM shunt capacitors, crossed branches that cancel the sum node's feedback into the integrators, antenna diodes |
-| comparator | `circuits/comparator.spice` | PMOS-input StrongARM, SR latch cleared by pd, clock buffer |
-| retimer | `circuits/retimer.spice` | clock gate, falling-edge flip-flops for bit and reset, DAC drivers (kit cells) |
-| modulator | `circuits/modulator.spice` | top level with the ports above |
+| Block | File | Contents | Drawn |
+|---|---|---|---|
+| ota | `circuits/ota.spice` | integrator 2's OTA: two inverters at 0.5 uA each between a shared top mirror and a bottom sink that the CMFB drives | in integrator2_core |
+| ota1 | `circuits/ota1.spice` | integrator 1's OTA: the same circuit with every device twice as wide, 1 uA per inverter, for 30 dB of loaded gain at ff_hot | in integrator_core |
+| cmfb | `circuits/cmfb.spice` | one lvt PMOS pair for each output against vcm, setting the bottom sink | in both cores |
+| bias | `circuits/bias.spice` | ibias diode, PMOS gate line, start-up kick, power-down clamps | in integrator_core |
+| integrator_core | `circuits/integrator_core.spice` | ota1, cmfb and bias of integrator 1 | `layout/integrator_core.tcl` |
+| integrator2_core | `circuits/integrator2_core.spice` | ota and cmfb of integrator 2 | `layout/integrator2_core.tcl` |
+| integrator1_rc | `circuits/integrator1_rc.spice` | R1 and Rdac in one interleaved array of 10 segments each a side, C1 from 8 unit MIMs a side in common centroid, reset transmission gates | `layout/integrator1_rc.tcl` |
+| integrator2_rc | `circuits/integrator2_rc.spice` | R2 in 10 folded segments a side, C2 in common centroid, CM load capacitors, reset transmission gates | `layout/integrator2_rc.tcl` |
+| integrator1, integrator2 | `circuits/integrator.spice` | each integrator's core and passives | levels above |
+| dac | `circuits/dac.spice` | lvt transmission gates from vrefp and vrefn | not yet |
+| summer | `circuits/summer.spice` | Rf1, Rf2 and R0 in res_xhigh_po, MIM shunt capacitors with their bottom plates on the driven nodes, crossed branches that cancel the sum node's feedback into the integrators, antenna diodes | not yet |
+| comparator | `circuits/comparator.spice` | PMOS-input StrongARM, SR latch cleared by pd, clock buffer | not yet |
+| retimer | `circuits/retimer.spice` | clock gate, falling-edge flip-flops for bit and reset, DAC drivers (kit cells) | not yet |
+| modulator | `circuits/modulator.spice` | top level with the ports above | not yet |
+
+Each drawn leaf has a configuration of its own (`signoff/NAME.toml`, kind analog) that holds its
+DRC (the kit's KLayout deck and Magic), LVS, extraction (capacitance only) and its own row on
+the extracted netlist, and the modulator's benches simulate its extraction. The leaves that are
+drawn next (summer, dac, comparator, retimer) and the top cell (macro) have their
+configurations already, with no layout yet, so their rows are judged on the schematics and
+stand in the pending list. The shared drawing procedures are in `layout/draw.tcl`.
 
 ## Incremental mode
 
