@@ -531,7 +531,7 @@ Planted faults that no longer reached a simulation
    sense-device fault patched a schematic that no bench simulates for integrator 2 any more.
 :Cause: a drawn leaf is simulated from its extraction, so a schematic slip in it shows only
    as an LVS mismatch.
-:Fix: the model fault is now a lost digit in the summer's Rf2, a leaf still simulated from its
+:Fix: the model fault is now an extra digit in the summer's Rf2, a leaf still simulated from its
    schematic (``spec:sndr``); the sense-device fault is caught by LVS of integrator 2's core,
    as its first lines now say.
 :Run: each patch applied with ``patch -p1 --dry-run``; both entries in the CI run named in the
@@ -558,3 +558,26 @@ tran over its CPU budget with the arrays extracted
    OTA2's inverters use the fewest even fingers; the next lever is fewer, longer drawn
    segments. The item stands as ``tran-cpu-time`` in the pending list.
 :Run: ``signoff sim signoff/modulator.toml tran --corner ss_cold`` before commit aac0ca1.
+
+Controller flow broken under a parallel make
+--------------------------------------------
+:Symptom: in the first CI run with the configurations run two at a time (commit aebbbc3), the
+   flow bench stopped with "No rule to make target .../2_1_floorplan.sdc" and the three flow
+   rows gave no value.
+:Cause: ``make signoff`` now starts the modulator's run and the leaves' runs with ``-j2``, and
+   the stock flow's make, started by ``flow/flow.py``, inherited MAKEFLAGS with the jobs and the
+   jobserver of that make.
+:Fix: ``flow/flow.py`` runs the flow's make without MAKEFLAGS, MFLAGS and MAKELEVEL.
+:Run: the flow bench under a ``make -j2`` wrapper: 0 violations, setup slack 912.4 ns, hold
+   slack 0.156 ns.
+
+Planted model fault that crashed the model
+------------------------------------------
+:Symptom: in the same CI run, the fault with Rf2 a tenth of its value made the model stop at
+   its summer's check (step_half 1.55 with tau_sum 0.49 us asks for a first step that no
+   first-order node gives), and a crash is no catch.
+:Cause: the lost digit moved the sum node's resistive weights far from its capacitive ones.
+:Fix: the slip is an extra digit instead (Rf2 ten times its value), which the model runs
+   through and which moves its SNDR below 55 dB.
+:Run: the model bench at the three corners on a copy with the patch applied (see the README's
+   CI run for the fault's catch).

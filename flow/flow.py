@@ -83,8 +83,11 @@ def main():
     command = ["make", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
                f"WORK_HOME={out}", f"NUM_CORES={args.cores}", "finish"]
     print("flow: " + " ".join(command))
+    # Run the flow's make on its own, since the flags of a make that called this script (its
+    # jobs and jobserver) broke the flow's order of targets
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     with open(out / "make.log", "w") as log:
-        status = subprocess.run(command, cwd=out, stdout=log, stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(command, cwd=out, env=environment, stdout=log, stderr=subprocess.STDOUT).returncode
     if status != 0:
         tail = (out / "make.log").read_text().splitlines()[-30:]
         for line in tail:
