@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from ctsdm import (DECISION_WINDOW, crossings, incremental_code, latch_changes, ota_transfer,  # noqa: E402
                    read_wrdata, sample_bits)
-from run_model import ModelError, replay  # noqa: E402
+from run_model import INCREMENTAL_INPUT_FS, ModelError, replay  # noqa: E402
 
 TEMPLATES = ROOT / "benches" / "model"
 
@@ -41,7 +41,6 @@ CONSTANTS = {"tclk": PERIOD, "duty": DUTY, "fs_peak": FS_PEAK}
 # Incremental conversion; pd falls at 10 us in its deck
 LENGTH = 256
 PD_RELEASE = 10e-6
-INCREMENTAL_INPUT = 0.2
 
 # The clock ramp starts 2.5 ns before its mid-swing crossing, and the strobe kicks the sum at once
 KICK_LEAD = 3e-9
@@ -280,21 +279,25 @@ def increments(bits, start, end):
     return weights
 
 
-def fit_dac_lag(out, params_path, bits, release_edge, states):
+def replay_periods(out, params_path, bits, release_edge, states):
+    """The model's loop filter over each period of the transistor conversion: both integrators
+    restart from the transistor outputs at every strobe. Returns the sum, x1 and x2 (columns)."""
+    return replay(out, params_path, bits, release_edge, INCREMENTAL_INPUT_FS, states=states[:, 1:])
+
+
+def fit_dac_lag(bits, states, model):
     """The delay of the DAC level into integrator 1 that moves the model's split of x1's change
-    between the two pulses of a period to the transistor run's. Both integrators restart from
-    the transistor outputs at every strobe, so each period is fitted alone."""
-    model = replay(out, params_path, bits, release_edge, INCREMENTAL_INPUT, states=states[:, 1:])
+    between the two pulses of a period (model, from replay_periods without a lag) to the
+    transistor run's."""
     _, late_transistor, _ = increments(bits, states[:-1, 1], states[1:, 1])
     _, late_model, early_model = increments(bits, states[:-1, 1], model[1:, 1])
     return PERIOD * (late_transistor - late_model) / (late_model + early_model)
 
 
-def dynamic_agreement(out, params_path, params, bits, release_edge, states):
-    """The model's prediction of the sampled sum over one period, from the transistor run's
-    integrator outputs and bits: the rms and the largest difference from the transistor run's
-    sum, in % of the direct path's DAC step at the sum node."""
-    model = replay(out, params_path, bits, release_edge, INCREMENTAL_INPUT, states=states[:, 1:])
+def dynamic_agreement(out, params, states, model):
+    """The model's prediction of the sampled sum over one period (model, from replay_periods)
+    against the transistor run's: the rms and the largest difference, in % of the direct path's
+    DAC step at the sum node."""
     step = 2 * params["d0"] * params["vdac"]
     difference = (model[1:, 0] - states[1:, 0]) / step
     np.savetxt(out / "sums.txt", np.column_stack([states[1:, 0], model[1:, 0]]), header="transistor_v model_v")
@@ -321,9 +324,10 @@ def main():
     replay_folder.mkdir(exist_ok=True)
     params_path = run / "params.txt"
     write_params(params_path, params, corner, notes["xhigh_noise_added"])
-    unlagged, _ = dynamic_agreement(replay_folder, params_path, params, bits, release_edge, states)
+    unlagged_model = replay_periods(replay_folder, params_path, bits, release_edge, states)
+    unlagged, _ = dynamic_agreement(replay_folder, params, states, unlagged_model)
     print(f"dynamic_agreement_unlagged_pct_step = {unlagged:.3f}")
-    lag = fit_dac_lag(replay_folder, params_path, bits, release_edge, states)
+    lag = fit_dac_lag(bits, states, unlagged_model)
     print(f"dac1_lag_fit = {lag:.4g}")
     params["dac1_lag"] = max(lag, 0.0)
 
@@ -344,7 +348,8 @@ def main():
     print(f"agreement_pct_fs = {100 * abs(model['incremental_fs'] - result):.4f}")
 
     # Replay the transistor run's periods through the model's loop filter
-    rms, largest = dynamic_agreement(replay_folder, params_path, params, bits, release_edge, states)
+    model_periods = replay_periods(replay_folder, params_path, bits, release_edge, states)
+    rms, largest = dynamic_agreement(replay_folder, params, states, model_periods)
     print(f"dynamic_agreement_pct_step = {rms:.3f}")
     print(f"dynamic_largest_pct_step = {largest:.3f}")
 
