@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/modulator.toml
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl tran test pytest signoff signoff-modulator signoff-leaves step-check layout layout-picture crossings model-sweep datasheet clean
+.PHONY: all venv rtl tran tran-macro test pytest signoff signoff-modulator signoff-leaves step-check layout macro layout-picture crossings model-sweep datasheet clean
 
 all: tran
 
@@ -25,16 +25,22 @@ tran: venv rtl layout
 	cp build/signoff/modulator.sim.tran/spec/tran/tt/psd.png build/psd_tt.png
 	@echo "PSD plot: build/psd_tt.png"
 
-pytest: venv
+pytest: venv macro
 	$(VENV)/bin/python -m pytest -q tests
 
 # drawn leaves, each by its own Magic script from the kit's device generators, in a folder of
 # its own so that generated device cells never meet
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-LAYOUT_CELLS := integrator_core integrator2_core integrator1_rc integrator2_rc
+LAYOUT_CELLS := integrator_core integrator2_core integrator1_rc integrator2_rc summer dac comparator retimer
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(LAYOUT_CELLS:%=build/merged/%.spice)
+
+# the whole macro: top cell, LEF abstract and its merged extraction
+macro: build/layout/modulator.gds build/layout/modulator.lef build/merged/modulator.spice
+build/layout/modulator.gds: $(LAYOUT_CELLS:%=build/layout/%.gds)
+build/layout/modulator.lef: build/layout/modulator.gds layout/lef.py circuits/modulator.spice
+	$(KLAYOUT_PYTHON) layout/lef.py $< $@ circuits/modulator.spice
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -rf build/layout/$*
 	mkdir -p build/layout/$*
@@ -44,8 +50,21 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@test -s build/layout/$*/$*.gds || { echo "Magic wrote no GDS; see build/layout/$*/magic.log"; exit 1; }
 	cp build/layout/$*/$*.gds $@
 
-layout-picture: layout
-	$(KLAYOUT_PYTHON) layout/picture.py build/layout/integrator_core.gds doc/integrator_core.png
+# Each leaf's extraction, LVS-matched by signoff, with parallel fingers merged into one device
+# of nf fingers, which the configurations simulate; it keeps every wiring capacitance.
+build/merged/%.spice: build/layout/%.gds layout/merge_fingers.py
+	@mkdir -p build/merged
+	signoff extract layout/extract.toml $* >build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
+# outside CI: the tt transistor run on the whole macro extracted, top wiring included
+tran-macro: venv rtl macro
+	signoff sim layout/macro_tran.toml tran --corner tt --out build/tran_macro
+
+layout-picture: layout macro
+	for cell in $(LAYOUT_CELLS) modulator; do \
+	  $(KLAYOUT_PYTHON) layout/picture.py build/layout/$$cell.gds doc/$$cell.png || exit 1; \
+	done
 
 # every configuration, whole: the modulator's long run beside the leaves' short ones, one after
 # another, each run's output printed whole when it ends
@@ -56,7 +75,7 @@ signoff run $(1) >$$log 2>&1; status=$$?; \
 echo "signoff run $(1) ended"; cat $$log; test $$status -eq 0
 endef
 
-signoff: venv rtl layout
+signoff: venv rtl layout macro
 	@mkdir -p build/logs
 	@$(MAKE) --no-print-directory -j2 signoff-modulator signoff-leaves
 

@@ -32,15 +32,18 @@ vrstin rstin 0 0
 xrs1 rstin 0 0 vddl vddl rst sky130_fd_sc_hd__inv_1
 xrs2 rst 0 0 vddl vddl rstb sky130_fd_sc_hd__inv_1
 
-* park the DAC at the level power-down forces
+* park the DAC at bit 0
 vbit bitq 0 0
-xdselb bitq 0 0 vddl vddl dselb sky130_fd_sc_hd__inv_1
-xdsel dselb 0 0 vddl vddl dsel sky130_fd_sc_hd__inv_1
+xselpb bitq vddl 0 0 vddl vddl selpb sky130_fd_sc_hd__nand2_1
+xselp selpb 0 0 vddl vddl selp sky130_fd_sc_hd__inv_1
+xbitb bitq 0 0 vddl vddl bitqb sky130_fd_sc_hd__inv_1
+xselnb bitqb vddl 0 0 vddl vddl selnb sky130_fd_sc_hd__nand2_1
+xseln selnb 0 0 vddl vddl seln sky130_fd_sc_hd__inv_1
 
 * both integrators with their next-stage loads
 * The DAC and comparator run from vddl, so i(vsupply) stays the integrators' own current.
 xint1 vddc 0 ibias pd pdb vcm rst rstb vcm vcm dacp dacn vg1p vg1n x1p x1n pbias integrator1
-xdac vddl 0 vrefp vrefn dsel dselb dacp dacn dac
+xdac vddl 0 vrefp vrefn selp selpb seln selnb dacp dacn dac
 xint2 vdd 0 pd pdb vcm rst rstb x1p x1n x2p x2n pbias integrator2
 vgclk gclk 0 0
 xsum 0 x1p x1n x2p x2n dacn dacp sump sumn summer

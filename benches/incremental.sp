@@ -27,7 +27,7 @@ rreset reset_s reset_pin 100
 vconvert convert_s 0 pwl(0 0 10u 0 10.005u {vdd} 100u {vdd} 100.005u 0)
 rconvert convert_s convert_pin 100
 
-xdut vdd 0 inp inn vrefp vrefn vcm ibias clk pd rst bit modulator
+xdut vdd vdd 0 inp inn vrefp vrefn vcm ibias clk pd rst bit modulator
 
 * controller input buffers
 xbclk clk 0 0 vdd vdd clk_buffered sky130_fd_sc_hd__buf_1
@@ -80,18 +80,18 @@ set num_threads=1
 * 7 to 1 for the whole circuit: seven times tighter truncation control on the analog part than
 * in the tran bench, and 2.6 times its CPU time a period. Keep the default, as tran has it.
 set xtrtol=7
-save v(xdut.x1.latp) v(clk) v(bit) rst valid r17 r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 v(xdut.x1.vg1p) v(xdut.x1.vg1n)
+save v(xdut.latp) v(clk) v(bit) rst valid r17 r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 v(xdut.vg1p) v(xdut.vg1n)
 run
 
 * OTA1 offset: integrator 1 follows in reset, input at zero, DAC toggling
-let vg_diff = v(xdut.x1.vg1p) - v(xdut.x1.vg1n)
+let vg_diff = v(xdut.vg1p) - v(xdut.vg1n)
 meas tran offset avg vg_diff from=550u to=565.625u
 let ota1_offset_mv = 1000 * offset
 echo "ota1_offset_mv = $&ota1_offset_mv"
 
 * latch output at every time point, the rest on the 10 ns grid
 set wr_singlescale
-wrdata latch.txt v(xdut.x1.latp) v(clk)
+wrdata latch.txt v(xdut.latp) v(clk)
 linearize
 wrdata result.txt v(valid) v(r17) v(r16) v(r15) v(r14) v(r13) v(r12) v(r11) v(r10) v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(rst) v(clk) v(bit)
 shell python3 $ROOT/benches/cpu_time.py

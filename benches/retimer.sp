@@ -31,9 +31,9 @@ rinp srcp inp 10k
 rinn srcn inn 10k
 
 * re-timer on its own supply, with the blocks it drives
-xret vdd 0 clk pd rst latp latn gclk bit rsti rstib pdi pdib dsel dselb retimer
+xret vdd 0 clk pd rst latp latn gclk bit rsti rstib pdi pdib selp selpb seln selnb retimer
 xcmp vdda 0 gclk pdi inp inn latp latn comparator
-xdac vdda 0 refp refn dsel dselb dacp dacn dac
+xdac vdda 0 refp refn selp selpb seln selnb dacp dacn dac
 xrdac 0 vdda 0 vdda cm cm dacp dacn cm cm cm cm integrator1_rc
 
 * next-stage loads

@@ -19,11 +19,14 @@ vpdb pdb 0 {vdd}
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 
-* park the DAC at the level power-down forces, through kit inverters
+* park the DAC at bit 0, through kit gates
 vbit bitq 0 0
-xdselb bitq 0 0 vddl vddl dselb sky130_fd_sc_hd__inv_1
-xdsel dselb 0 0 vddl vddl dsel sky130_fd_sc_hd__inv_1
-xdac vddl 0 vrefp vrefn dsel dselb dacp dacn dac
+xselpb bitq vddl 0 0 vddl vddl selpb sky130_fd_sc_hd__nand2_1
+xselp selpb 0 0 vddl vddl selp sky130_fd_sc_hd__inv_1
+xbitb bitq 0 0 vddl vddl bitqb sky130_fd_sc_hd__inv_1
+xselnb bitqb vddl 0 0 vddl vddl selnb sky130_fd_sc_hd__nand2_1
+xseln selnb 0 0 vddl vddl seln sky130_fd_sc_hd__inv_1
+xdac vddl 0 vrefp vrefn selp selpb seln selnb dacp dacn dac
 
 * input at the parked DAC level, trimmed at DC by a bench servo on x2
 * Both integrators are open at DC, so their offsets through the two OTAs in cascade would

@@ -14,7 +14,10 @@ vrefp refp 0 pwl(0 0 {tpower} 0.76675)
 vrefn refn 0 pwl(0 0 {tpower} 0.43325)
 
 * clock and control pins through 100 ohm
-vclk clksrc 0 pulse(0 {vdd} 0.5u 5n 5n 971.5625n 1.953125u)
+* The clock starts 19.5 us after pd falls, about seven time constants of the sum node, since
+* power-down opens the DAC and its release steps the sum before the first DAC edge.
+.param tclock = 22.5u
+vclk clksrc 0 pulse(0 {vdd} {tclock} 5n 5n 971.5625n 1.953125u)
 rclk clksrc clk 100
 vpd pdsrc 0 pwl(0 0 {tpower} {vdd} 3.0u {vdd} 3.005u 0)
 rpd pdsrc pd 100
@@ -32,8 +35,8 @@ rvgp cm vgp 10k
 rvgn cm vgn 10k
 
 * loop blocks, wired as at the top level
-xret vdd 0 clk pd rst latp latn gclk bit rsti rstib pdi pdib dsel dselb retimer
-xdac vdd 0 refp refn dsel dselb dacp dacn dac
+xret vdd 0 clk pd rst latp latn gclk bit rsti rstib pdi pdib selp selpb seln selnb retimer
+xdac vdd 0 refp refn selp selpb seln selnb dacp dacn dac
 xrdac 0 vdd 0 vdd cm cm dacp dacn vgp vgn cm cm integrator1_rc
 xsum 0 x1p x1n x2p x2n dacn dacp sump sumn summer
 xcmp vdd 0 gclk pdi sump sumn latp latn comparator
@@ -49,19 +52,19 @@ clpdib pdib 0 10f
 set num_threads=1
 option reltol=1e-4
 save v(clk) v(gclk) v(sump) v(sumn) v(dacp) v(dacn) v(bit) v(vdd) v(x1p) v(x2p)
-tran 1n 45u
+tran 1n 64u
 let half = v(vdd)[length(v(vdd))-1]/2
 let sum = v(sump) - v(sumn)
 
 * DAC edge after the first strobe
-meas tran tfall when v(clk)=$&half fall=2
-meas tran tdac when v(dacp)=0.6 cross=1 td=3.1u
+meas tran tfall when v(clk)=$&half fall=1
+meas tran tdac when v(dacp)=0.6 cross=1 td=22u
 let dac_delay_ns = (tdac - tfall)*1e9
 
 * step sampled at the next strobe and its final value
 * Sample 3 ns ahead of each clock crossing, where the clock edge starts, because the strobe kicks the sum at once.
-meas tran trise when v(clk)=$&half rise=3
-meas tran trise_last when v(clk)=$&half rise=23
+meas tran trise when v(clk)=$&half rise=2
+meas tran trise_last when v(clk)=$&half rise=22
 let tbefore = tfall - 3n
 let tsample = trise - 3n
 let tfinal = trise_last - 3n

@@ -34,13 +34,13 @@ rpd pd_s pd 100
 vrst rst_s 0 pwl(0 0 {tpower} {vdd} {4*tclk} {vdd} {4*tclk + 5n} 0)
 rrst rst_s rst 100
 
-xdut vdd 0 inp inn vrefp vrefn vcm ibias clk pd rst bit modulator
+xdut vdd vdd 0 inp inn vrefp vrefn vcm ibias clk pd rst bit modulator
 cbit bit 0 10f
 
 .tran {tclk} {tstop} {tfirst} 200n
 .control
 set num_threads=1
-save v(bit) v(xdut.x1.rsti) v(xdut.x1.latp) v(clk) v(vdd) i(vvdd) i(vibsup) i(vvrefp) i(vvrefn) i(vvcm)
+save v(bit) v(xdut.rsti) v(xdut.latp) v(clk) v(vdd) i(vvdd) i(vibsup) i(vvrefp) i(vvrefn) i(vvcm)
 run
 
 * power as vdd times supply, bias and absolute reference currents
@@ -53,12 +53,12 @@ let power = vsupply * (abs(isupply) + abs(ibench) + ireference) * 1e6
 echo "power_uw = $&power"
 
 * internal reset must stay low through the record
-meas tran reset_peak max v(xdut.x1.rsti)
+meas tran reset_peak max v(xdut.rsti)
 echo "reset_peak_v = $&reset_peak"
 
 * latch output and clock at every time point
 set wr_singlescale
-wrdata latch.txt v(xdut.x1.latp) v(clk)
+wrdata latch.txt v(xdut.latp) v(clk)
 
 * bit decisions at the rising clock edges
 linearize v(bit)

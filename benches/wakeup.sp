@@ -27,16 +27,16 @@ rpd pd_s pd 100
 vrst rst_s 0 pwl(0 0 10u {vdd} 82u {vdd} 82.005u 0)
 rrst rst_s rst 100
 
-* integrator 1's core on its own supply branch, for its current
-vcore vdd vddc 0
+* analog supply through its own branch, for its current
+vanalog vdd vdda 0
 
-* filter the core current over 50 ns
+* filter the analog current over 50 ns
 * The current of a supply branch loaded by large gates rings from step to step under the
 * trapezoidal rule; the filter only delays the settling it reports.
-hcore icore_raw 0 vcore 1
-rcore icore_raw icore_f 1k
-ccore icore_f 0 50p
-xdut vdd vddc vdd 0 inp inn vrefp vrefn vcm ibias clk pd rst bit modulator_rails
+hanalog ianalog_raw 0 vanalog 1
+ranalog ianalog_raw ianalog_f 1k
+canalog ianalog_f 0 50p
+xdut vdda vdd 0 inp inn vrefp vrefn vcm ibias clk pd rst bit modulator
 cbit bit 0 10f
 
 .control
@@ -45,24 +45,25 @@ set num_threads=1
 * reference: the same corner and sample, never powered down
 alterparam pd_on = 0
 reset
-save v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(icore_f)
+save v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(ianalog_f)
 tran 10n 60u 0 100n
-meas tran icore_ref avg v(icore_f) from=52u to=60u
-let reference = abs(icore_ref)
+* average whole clock periods, since the comparator draws its current at the edges
+meas tran ianalog_ref avg v(ianalog_f) from=52.1875u to=60u
+let reference = ianalog_ref
 set reference_current = "$&reference"
 
 * wake-up runs
 alterparam pd_on = 1
 reset
-save v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(icore_f)
+save v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(ianalog_f)
 tran 10n 170u 0 100n
 
-* core current against the reference, output CM against vcm
-let icore = abs(v(icore_f))
-let reference = 0 * icore + $reference_current
+* analog current against the reference, output CM against vcm
+let ianalog = v(ianalog_f)
+let reference = 0 * ianalog + $reference_current
 let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2 - v(vcm)
 let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2 - v(vcm)
-wrdata wake.txt icore reference cm1 cm2
+wrdata wake.txt ianalog reference cm1 cm2
 shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

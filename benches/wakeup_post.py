@@ -22,7 +22,7 @@ def main():
     waveforms = read_wrdata(run / "wake.txt")
     time = waveforms.time
     current, reference, cm1, cm2 = (waveforms.column(index) for index in range(4))
-    print(f"core_reference_ua = {1e6 * reference[0]:.4f}")
+    print(f"analog_reference_ua = {1e6 * reference[0]:.4f}")
 
     unsettled = []
     for case, (start, stop) in CASES.items():

@@ -28,14 +28,4 @@ xrston outn clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * Both gates are NOR3 so that the two StrongARM outputs see the same load.
 xsrp outn latn pd vss vss vdd vdd latp sky130_fd_sc_hd__nor3_1
 xsrn outp latp vss vss vss vdd vdd latn sky130_fd_sc_hd__nor3_1
-
-* wire loads (estimates)
-cwclkb clkb vss 3f
-cwtail tail vss 1f
-cwp nodep vss 1f
-cwq nodeq vss 1f
-cwop outp vss 2f
-cwon outn vss 2f
-cwlp latp vss 2f
-cwln latn vss 2f
 .ends comparator

@@ -1,5 +1,5 @@
 * Clock gate and re-timer
-.subckt retimer vdd vss clk pd rst latp latn gclk bit rsti rstib pdi pdib dsel dselb
+.subckt retimer vdd vss clk pd rst latp latn gclk bit rsti rstib pdi pdib selp selpb seln selnb
 
 * power-down polarity
 xpdb pd vss vss vdd vdd pdib sky130_fd_sc_hd__inv_1
@@ -22,13 +22,10 @@ xbitff clkg latp pdib vss vss vdd vdd bitq sky130_fd_sc_hd__dfrtn_1
 xbit bitq vss vss vdd vdd bit sky130_fd_sc_hd__buf_1
 
 * drive the DAC switches
-xdselb bitq vss vss vdd vdd dselb sky130_fd_sc_hd__inv_1
-xdsel dselb vss vss vdd vdd dsel sky130_fd_sc_hd__inv_1
-
-* wire loads (estimates)
-cwclkg clkg vss 3f
-cwpdib pdib vss 3f
-cwrstq rstq vss 1f
-cwbitq bitq vss 2f
-cwdselb dselb vss 1f
+* Power-down opens all four switch pairs: the flop is cleared and pdib blocks both NANDs.
+xselpb bitq pdib vss vss vdd vdd selpb sky130_fd_sc_hd__nand2_1
+xselp selpb vss vss vdd vdd selp sky130_fd_sc_hd__inv_1
+xbitb bitq vss vss vdd vdd bitqb sky130_fd_sc_hd__inv_1
+xselnb bitqb pdib vss vss vdd vdd selnb sky130_fd_sc_hd__nand2_1
+xseln selnb vss vss vdd vdd seln sky130_fd_sc_hd__inv_1
 .ends retimer

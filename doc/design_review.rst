@@ -49,10 +49,11 @@ pending list.
        45 % of the direct-path step by the next sample, about 9 dB of SQNR.
      - Close to blocking the SNDR rows
      - Every summing resistor shunted by a MIM capacitor in the ratio of its conductance. R0 is
-       one res_xhigh_po device, since a chain of segments gave false operating points at
-       kilovolts (Design failures, "False operating points fed by the summer's resistor
-       chains"), so its distributed capacitance is simulated only once the summer is drawn and
-       extracted (item 22 below).
+       four res_xhigh_po segments a side, joined by metal in the drawn summer, so the extracted
+       summer carries its distributed capacitance (item 22 below). Ten segments once gave false
+       operating points at kilovolts (Design failures, "False operating points fed by the
+       summer's resistor chains"); the four segments of 551 um hold their inner nodes between
+       the DAC level and the sum node at every corner.
      - The row ``summer_step`` holds the direct-path step sampled at T/2 to at least 0.95 of
        its final value at every corner (``summer`` bench); ``tran`` ``sndr_db``.
    * - 5
@@ -112,8 +113,9 @@ pending list.
        device and net names that an extracted netlist renumbers, so on the extracted core they
        stopped with a missing vector.
      - Blocks the wake-up and CMFB rows on the extracted layout
-     - Integrator 1's core has a supply branch of its own (``vddc`` of ``modulator_rails``),
-       and the benches read its current there and the output CM at the core's ports. Mirror
+     - The benches read the output CM at the core's ports and, since the macro was drawn, the
+       wake-up bench reads the vdda pin's current (item 24); before, integrator 1's core had a
+       supply branch of its own in the netlist. Mirror
        drops are printed from integrator 2, which stays a schematic.
      - ``wakeup``, ``core_wakeup`` and ``stability`` on the extracted core in the
        ``integrator_core`` and ``modulator`` configurations.
@@ -228,11 +230,14 @@ table above but are numbered apart from it.
      - ``tests/test_spectrum.py``: white noise of known level in 200 records of 2048 periods
        reads within 0.5 dB (the old count read -2.2 dB).
    * - 19
-     - In power-down the DAC still connects the references through Rdac and R1 to the input,
-       about 84 nA (an estimate) that no figure shows.
+     - In power-down the DAC still connected the references through Rdac and R1 to the input,
+       about 84 nA (an estimate) that no figure showed.
      - Hidden power-down current
-     - Not built yet: the DAC switches open in power-down, with the drawn DAC.
-     - Pending (``review-19``).
+     - Each of the DAC's four switch groups has its own gate drive from the re-timer (two NAND2
+       with pdib and two inverters), so pd opens every switch. The ports table states what
+       ibias and the references carry in power-down.
+     - Row ``reference_powerdown`` (vrefp and vrefn together at most 1 nA at ff_hot, powerdown
+       bench): 0.0013 nA in ``signoff sim`` at ff_hot on the schematics.
    * - 20
      - At ss_cold the top mirror sits about 40 mV above its compliance point and a vcm 30 mV
        high starves it; no bench varied vcm.
@@ -251,10 +256,13 @@ table above but are numbered apart from it.
      - ``summer`` at tt: direct-path step 0.998 after the turn; the drawn summer comes with
        the rest of the loop.
    * - 22
-     - Review row 4 said R0 is ten segments; it is one device.
+     - Review row 4 said R0 is ten segments; it was one device.
      - A stale record
-     - Row 4 updated. R0's distributed capacitance is simulated once the summer is drawn.
-     - Pending (``review-22``) until the summer is drawn.
+     - R0 is four series segments a side, drawn in the summer's array with metal joints, so its
+       extraction carries the distributed capacitance at three inner nodes. Four segments give
+       the step of ten within 0.2 % (tt and ff_hot, schematic). Row 4 updated.
+     - Row ``summer_step`` on the extracted summer: 0.968, 0.974 and 0.965 at tt, ss_cold and
+       ff_hot (``signoff sim``, summer bench); against 1.001, 1.009 and 0.994 with one lumped R0.
    * - 23
      - tran at ss_cold already took 1268 s of its 1200 s, and every drawn leaf adds devices.
      - Breaks the CPU budget
@@ -266,9 +274,11 @@ table above but are numbered apart from it.
      - One supply ring hides the bias current of the wake-up row, and extraction renames
        internal probes.
      - Voids the wake-up row on the drawn macro
-     - Not built yet: separate vdda and vddd pins and labels in the top cell come with the
-       drawn macro.
-     - Pending (``review-24``).
+     - The macro has vdda (analog blocks and the comparator) and vddd (the re-timer) with one
+       vss. The wake-up bench reads the vdda current, averaged over each clock period, against a
+       run that was never powered down, and every probed net (x1p, x1n, x2p, x2n, vg1p, vg1n,
+       sump, sumn, rsti, latp) is labelled in the top cell.
+     - Row ``wakeup`` of the macro's configuration, on the whole macro extracted flat.
    * - 25
      - OTA2's top mirror drawn on 16/4 fingers would raise its current 3.2 % and move the
        settled CM about 2.6 mV.

@@ -581,3 +581,66 @@ Planted model fault that crashed the model
    through and which moves its SNDR below 55 dB.
 :Run: the model bench at the three corners on a copy with the patch applied (see the README's
    CI run for the fault's catch).
+
+Extracted fingers too slow to simulate
+--------------------------------------
+:Symptom: a 128-period tran at tt took 103 s of CPU with the four drawn leaves extracted,
+   against 50 s with every block as its schematic. Four resistor segments a side instead of
+   ten, tried on the schematics, saved nothing (50.3 s).
+:Cause: Magic extracts each finger as a device of its own, so integrator 1's core simulated
+   127 MOS instances where its schematic has 28, each with its own kit model evaluation.
+:Fix: ``layout/merge_fingers.py`` merges the fingers of one device, those with the same
+   model, length, finger width, gate, body and pair of diffusion nets, into one instance with
+   ``nf`` fingers and their summed width and diffusion areas, as the schematic writes it, and
+   keeps every wiring capacitor. The kit draws mismatch from ``1/sqrt(l*w)`` of the whole
+   device, as for the schematic. The configurations simulate this netlist (``extracted``),
+   which signoff matches against the schematic. The same 128 periods took 64 s.
+:Run: ``signoff sim`` of the tran bench with 128 periods at tt, on the four netlists
+   (schematics, schematics with four segments, Magic's extraction, merged extraction).
+
+Off-grid leg of a snake resistor
+--------------------------------
+:Symptom: the summer's Rx extracted at 617.195 um against 616.34 um (+0.14 %).
+:Cause: the ten-leg snake's 61.397 um leg snapped to 61.395 um on the grid, which Magic
+   extracts 0.8 um long in all.
+:Fix: leg lengths are rounded to 0.01 um before the generator is called; Rx extracts at
+   616.37 um.
+:Run: ``signoff extract`` of the summer and of single snakes.
+
+Crossed coupling of the sum nodes
+---------------------------------
+:Symptom: sumn coupled 4.8 fF to x1p in the summer's first extraction.
+:Cause: the sumn bus track ran beside the x1p track under the resistor array.
+:Fix: each sum track lies between input tracks of its own side, so that track coupling only
+   adds to its own side's shunt capacitors; the crossed coupling is 0.24 fF.
+:Run: ``signoff extract`` of the summer.
+
+Distributed R0 takes margin from the direct path
+------------------------------------------------
+:Symptom: with R0 in four segments the direct-path step at T/2 fell from about 1.00 to 0.969
+   (tt) and 0.965 (ff_hot, extracted summer), against at least 0.95.
+:Cause: R0's own substrate capacitance, now at three inner nodes, charges from the sum node
+   after the edge, so the node sags to about 95 % 0.37 us after the edge and recovers with
+   R0's time constant. One lumped R0 had hidden it.
+:Fix: none needed for the row. Four segments carry the distributed delay within 0.2 % of ten
+   (tt and ff_hot, schematic); the lowest margin, 1.5 % at ff_hot, is recorded here.
+:Run: the summer bench with R0 as 1, 3, 4 and 10 segments (schematic) and extracted.
+
+Overlapping vias at a leaf's bus end
+------------------------------------
+:Symptom: KLayout's via2.1a_b (via2 at most 0.2 um long) at the top cell's landing on the
+   summer's x2p bus.
+:Cause: the riser's via stood 0.04 um from the summer's own via at the end of that bus, and
+   the two cuts merged.
+:Fix: the riser lands on the summer's via at the same place.
+:Run: ``signoff run signoff/macro.toml --only drc``.
+
+Integrator 2's virtual grounds shorted in the first top cell
+------------------------------------------------------------
+:Symptom: the first LVS of the whole macro found vg2p and vg2n as one net, and integrator 2's
+   reset PMOS gates on a net of their own.
+:Cause: vgp's met4 run to OTA2 went right at a level that vgn's met4 drop from the array
+   crossed; and the via of rstb stood 0.6 um above the array's pin, which ends at the cell's
+   edge, with no metal between them.
+:Fix: vgp runs below the foot of vgn's drop, and the rstb pin is extended on met2 to its via.
+:Run: ``signoff extract layout/extract.toml modulator``.

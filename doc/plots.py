@@ -6,7 +6,7 @@ Writes, each as a small PNG in doc/:
 - psd_tt.png: the transistor bitstream's spectrum at tt, as the tran run drew it;
 - psd_model_tt.png: the model's spectrum at tt (16384 periods), from the parameters that the
   model bench measured at tt in the same run;
-- wakeup.png: the core current and both output CMs through the wake-up bench at ss_cold.
+- wakeup.png: the vdda current and both output CMs through the whole macro's wake-up bench at ss_cold.
 SNDR against input amplitude is drawn by model/sweep.py (doc/model_sweep.png) and the layout
 by layout/picture.py (doc/integrator_core.png). A missing run file fails.
 """
@@ -54,11 +54,11 @@ def wakeup(run, out):
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    waveforms = read_wrdata(need(run / "modulator" / "spec" / "wakeup" / "ss_cold" / "wake.txt"))
+    waveforms = read_wrdata(need(run / "macro" / "spec" / "wakeup" / "ss_cold" / "wake.txt"))
     time = 1e6 * waveforms.time
     current, reference, cm1, cm2 = (waveforms.column(index) for index in range(4))
     figure, (top, bottom) = pyplot.subplots(2, 1, sharex=True, figsize=(8, 5))
-    top.plot(time, 1e6 * current, linewidth=0.8, label="integrator 1's core")
+    top.plot(time, 1e6 * current, linewidth=0.8, label="vdda")
     top.plot(time, 1e6 * reference, linewidth=0.8, label="never powered down")
     top.set_ylabel("Supply current (uA)")
     top.set_ylim(0, 2 * 1e6 * reference.max())
@@ -74,7 +74,7 @@ def wakeup(run, out):
         axes.grid(True, linewidth=0.3)
         for fall in PD_FALLS_US:
             axes.axvline(fall, color="black", linewidth=0.5, linestyle=":")
-    top.set_title("Wake-up at ss_cold (1.62 V, 0 C)")
+    top.set_title("Wake-up of the whole macro extracted, ss_cold (1.62 V, 0 C)")
     figure.tight_layout()
     figure.savefig(out / "wakeup.png", dpi=90)
     pyplot.close(figure)

@@ -1,4 +1,4 @@
-# Integrator core picture
+# Layout picture
 
 import os
 import sys

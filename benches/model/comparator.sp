@@ -58,12 +58,14 @@ rsrcn srcn inn 1meg
 csrcn srcn inn 2.5p
 
 * device under test, clocked through the re-timer
-xret vdd 0 clk pd rst latp latn gclk bit rsti rstib pdi pdib dsel dselb retimer
+xret vdd 0 clk pd rst latp latn gclk bit rsti rstib pdi pdib selp selpb seln selnb retimer
 xcmp vdd 0 gclk pdi inp inn latp latn comparator
 
 * next-stage loads of the re-timer
-cldsel dsel 0 20f
-cldselb dselb 0 20f
+clselp selp 0 10f
+clselpb selpb 0 10f
+clseln seln 0 10f
+clselnb selnb 0 10f
 clbit bit 0 20f
 clrsti rsti 0 10f
 clrstib rstib 0 10f

@@ -28,14 +28,14 @@ rpd pd_s pd 100
 vrst rst_s 0 pwl(0 0 {tpower} {vdd} {trelease} {vdd} {trelease + 5n} 0)
 rrst rst_s rst 100
 
-xdut vdd 0 inp inn vrefp vrefn vcm ibias clk pd rst bit modulator
+xdut vdd vdd 0 inp inn vrefp vrefn vcm ibias clk pd rst bit modulator
 cbit bit 0 10f
 
 .tran 10n {tstop} 0 200n
 .control
 set num_threads=1
-save v(bit) v(clk) v(xdut.x1.rsti) v(xdut.x1.latp) v(xdut.x1.sump) v(xdut.x1.sumn) v(xdut.x1.x1p) v(xdut.x1.x1n) v(xdut.x1.x2p) v(xdut.x1.x2n)
+save v(bit) v(clk) v(xdut.rsti) v(xdut.latp) v(xdut.sump) v(xdut.sumn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 run
-wrdata conversion.txt v(bit) v(clk) v(xdut.x1.rsti) v(xdut.x1.latp) v(xdut.x1.sump) v(xdut.x1.sumn) v(xdut.x1.x1p) v(xdut.x1.x1n) v(xdut.x1.x2p) v(xdut.x1.x2n)
+wrdata conversion.txt v(bit) v(clk) v(xdut.rsti) v(xdut.latp) v(xdut.sump) v(xdut.sumn) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .endc
 .end

@@ -17,8 +17,10 @@ vpdb pdb 0 {vdd}
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 vgclk gclk 0 0
-vdsel dsel 0 {vdd}
-vdselb dselb 0 0
+vselp selp 0 {vdd}
+vselpb selpb 0 0
+vseln seln 0 0
+vselnb selnb 0 {vdd}
 
 * differential input about vcm
 vin diff 0 dc 0 ac 1
@@ -28,7 +30,7 @@ einn inn vcm diff 0 -0.5
 * loop filter, wired as at the top level, the comparator as load
 xint1 vdd 0 ibias pd pdb vcm rst rstb inp inn dacp dacn vg1p vg1n x1p x1n pbias integrator1
 xint2 vdd 0 pd pdb vcm rst rstb x1p x1n x2p x2n pbias integrator2
-xdac vdd 0 vcm vcm dsel dselb dacp dacn dac
+xdac vdd 0 vcm vcm selp selpb seln selnb dacp dacn dac
 xsum 0 x1p x1n x2p x2n dacn dacp sump sumn summer
 xcmp vdd 0 gclk pd sump sumn latp latn comparator
 

@@ -15,7 +15,10 @@ vrefn refn_s 0 pwl(0 0 {tpower} 0.43325)
 rrefn refn_s refn 50
 
 * clock and control pins through 100 ohm
-vclk clksrc 0 pulse(0 {vdd} 0.5u 5n 5n 971.5625n 1.953125u)
+* The clock starts 19.5 us after pd falls, about seven time constants of the sum node, since
+* power-down opens the DAC and its release steps the sum before the first DAC edge.
+.param tclock = 22.5u
+vclk clksrc 0 pulse(0 {vdd} {tclock} 5n 5n 971.5625n 1.953125u)
 rclk clksrc clk 100
 vpd pdsrc 0 pwl(0 0 {tpower} {vdd} 3.0u {vdd} 3.005u 0)
 rpd pdsrc pd 100
@@ -33,8 +36,8 @@ rvgp cm vgp 10k
 rvgn cm vgn 10k
 
 * loop blocks, wired as at the top level
-xret vdd 0 clk pd rst latp latn gclk bit rsti rstib pdi pdib dsel dselb retimer
-xdac vdd 0 refp refn dsel dselb dacp dacn dac
+xret vdd 0 clk pd rst latp latn gclk bit rsti rstib pdi pdib selp selpb seln selnb retimer
+xdac vdd 0 refp refn selp selpb seln selnb dacp dacn dac
 xrdac 0 vdd 0 vdd cm cm dacp dacn vgp vgn cm cm integrator1_rc
 xsum 0 x1p x1n x2p x2n dacn dacp sump sumn summer
 xcmp vdd 0 gclk pdi sump sumn latp latn comparator
@@ -50,21 +53,21 @@ clpdib pdib 0 10f
 set num_threads=1
 option reltol=1e-4
 save v(clk) v(sump) v(sumn) v(dacp) v(dacn) v(vdd)
-tran 1n 18.5u 0 10n
+tran 1n 41.5u 0 10n
 let half = v(vdd)[length(v(vdd))-1]/2
 let sum = v(sump) - v(sumn)
 let dac = v(dacp) - v(dacn)
 
 * DAC edge at the falling clock edge after pd falls
-meas tran tfall when v(clk)=$&half fall=2
-meas tran tdac when v(dacp)=0.6 cross=1 td=3.1u
+meas tran tfall when v(clk)=$&half fall=1
+meas tran tdac when v(dacp)=0.6 cross=1 td=22u
 let dac_delay = tdac - tfall
 echo "dac_delay = $&dac_delay"
 
 * step sampled at the next strobe, over its final value eight periods later
 * Sample 3 ns ahead of each clock crossing, where the clock edge starts, because the strobe kicks the sum at once.
-meas tran trise when v(clk)=$&half rise=3
-meas tran trise_last when v(clk)=$&half rise=10
+meas tran trise when v(clk)=$&half rise=2
+meas tran trise_last when v(clk)=$&half rise=9
 let tbefore = tfall - 3n
 let tsample = trise - 3n
 let tfinal = trise_last - 3n
@@ -76,8 +79,8 @@ echo "step_half = $&step_half"
 
 * DAC level, half the change from bit 0 to bit 1
 let tlevel = tfall - 20n
-meas tran dac_before avg dac from=2.5u to=$&tlevel
-meas tran dac_after avg dac from=16u to=18u
+meas tran dac_before avg dac from=20u to=$&tlevel
+meas tran dac_after avg dac from=39u to=41u
 let vdac = (dac_after - dac_before) / 2
 echo "vdac = $&vdac"
 .endc

@@ -121,6 +121,8 @@ make test    # the tests: pytest, then signoff run on every configuration in sig
 make model-sweep   # outside CI: the model over RC scale and clock duty (document Model sweep)
 make step-check    # outside CI: one ff_hot conversion at the bench's settings and with 0.2 ns steps, bit by bit
 make datasheet     # after a whole sign-off run: the datasheet from its results
+make macro         # the whole macro: build/layout/modulator.gds, its LEF and extracted netlist
+make tran-macro    # outside CI: the tt tran run on the whole macro extracted, top wiring included
 ```
 
 `make test` is what continuous integration runs (`.ci/run`).
@@ -140,14 +142,19 @@ make datasheet     # after a whole sign-off run: the datasheet from its results
 
 ## Ports
 
+The macro's ports, in the order of the SPICE top level (`circuits/modulator.spice`), the LEF
+abstract and the black-box module (`rtl/modulator_blackbox.v`):
+
 | Signal | Direction | Domain | Description |
 |---|---|---|---|
-| vdd, vss | supply | | 1.62 to 1.98 V, one supply for analog and macro logic |
+| vdda | supply | analog | 1.62 to 1.98 V, the integrators, the DAC switches, the summer and the comparator |
+| vddd | supply | digital | 1.62 to 1.98 V, the clock gate and re-timer; the chip joins it to vdda or feeds it from the same supply |
+| vss | ground | | one ground for both domains and the substrate |
 | inp, inn | input | analog | differential input, full scale 0.667 Vpp (0.3335 V differential peak), common mode at vcm |
-| vrefp, vrefn | input | analog | DAC references, vcm + 0.16675 V and vcm - 0.16675 V |
+| vrefp, vrefn | input | analog | DAC references, vcm + 0.16675 V and vcm - 0.16675 V; in power-down every DAC switch is open and they carry only leakage |
 | vcm | input | analog | 0.60 V +-15 mV reference for the input, the DAC and both CMFB loops (see below) |
-| ibias | input | analog | 500 nA bias current, sunk into an NMOS diode |
-| clk | input | digital | 512 kHz, 48 to 52 % duty, rail to rail |
+| ibias | input | analog | 500 nA bias current, sunk into an NMOS diode; in power-down the pin is clamped to vss, so a source that stays on keeps its current flowing |
+| clk | input | digital | 512 kHz, 48 to 52 % duty, rail to rail, edges of 5 ns |
 | pd | input | digital | power-down, active high |
 | rst | input | digital | integrator reset, active high, re-timed inside the macro on the falling clock edge |
 | bit | output | digital | modulator output, re-timed on the falling clock edge, one value per period |
@@ -225,9 +232,10 @@ When pd falls, an NMOS kick pulls the PMOS gate line down until a replica of the
 carries its current, so the 7 pF of mirror gates across both integrators settles in about
 5 us instead of 13 us.
 
-The wake-up figure is the later of two times after pd falls: the supply current of
-integrator 1's core, which has its own supply branch inside the macro, within 2 % of a run at the same corner that was never powered down, and both integrators' output CM,
-averaged over each clock period, within 10 mV of vcm. A bench whose last period is outside
+The wake-up figure is the later of two times after pd falls: the vdda current, averaged over
+each clock period, within 2 % of a run at the same corner that was never powered down, and both
+integrators' output CM, averaged likewise, within 10 mV of vcm. The macro's own row runs it on
+the whole macro extracted flat, top wiring included. A bench whose last period is outside
 either band fails.
 
 ## Verification
