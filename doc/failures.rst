@@ -644,3 +644,20 @@ Integrator 2's virtual grounds shorted in the first top cell
    edge, with no metal between them.
 :Fix: vgp runs below the foot of vgn's drop, and the rstb pin is extended on met2 to its via.
 :Run: ``signoff extract layout/extract.toml modulator``.
+
+Summer step measured from an unsettled start
+--------------------------------------------
+:Symptom: once power-down opened every DAC switch, the model bench read the DAC level as
+   0.243 V instead of 0.333 V, the model missed its agreement rows (7.3 % FS, and 49 % of the
+   DAC step period by period) and fitted a DAC lag of 581 ns. With the start settled, the
+   summer bench read the direct-path step as 0.931 to 0.934 against at least 0.95.
+:Cause: both step benches released pd 0.43 us before the first DAC edge. Before, power-down
+   held the DAC at bit 0, so the sum node had settled since power-up (3 us, about one time
+   constant of the node, so the old figures of 0.97 to 1.01 were not settled either); now the
+   DAC leaves its open state at pd's fall, and the DAC level's average took in the open state.
+   Settled, the step shows the charge that R0's own substrate capacitance takes.
+:Fix: the clock starts 19.5 us after pd falls, about seven time constants of the sum node, and
+   the DAC level is averaged after pd falls. C0 is 11 % above the conductance ratio (9.1 um
+   units instead of 8.63 um) to make up for R0's capacitance, which gives 0.996 to 1.009.
+:Run: ``signoff sim signoff/modulator.toml summer`` at the three corners (C0 at 8.63, 8.95 and
+   9.1 um), and the model bench at tt: agreement 0.0275 % FS, dynamic agreement 4.37 %.
