@@ -89,6 +89,12 @@ xcmp4 vddl 0 gclk pd s4p s4n lat4p lat4n comparator
 .include circuits/integrator.spice
 .include circuits/comparator.spice
 
+* start the operating point at vcm
+* With R0 in segments the kit's res_xhigh_po admits a false solution with a sum node at 14 V
+* (ff_hot, integrator 2's core extracted); these only seed the first iterations.
+.nodeset v(sump)={vcm_ref} v(sumn)={vcm_ref} v(o1p)={vcm_ref} v(o1n)={vcm_ref}
+.nodeset v(o2p)={vcm_ref} v(o2n)={vcm_ref} v(servo)=0
+
 .control
 set num_threads=1
 

@@ -661,3 +661,16 @@ Summer step measured from an unsettled start
    units instead of 8.63 um) to make up for R0's capacitance, which gives 0.996 to 1.009.
 :Run: ``signoff sim signoff/modulator.toml summer`` at the three corners (C0 at 8.63, 8.95 and
    9.1 um), and the model bench at tt: agreement 0.0275 % FS, dynamic agreement 4.37 %.
+
+False operating point of the stability bench with R0 in segments
+----------------------------------------------------------------
+:Symptom: in the CI run on commit 29a939e, the stability bench of integrator 2's core
+   configuration gave no margins at ff_hot: the operating point had sumn at 14.06 V, o2n at
+   2.62 V and dacp at -0.43 V, and every loop-gain measure found no crossing.
+:Cause: the bench solves its operating point at full supply, and with R0 in four
+   res_xhigh_po segments the kit's models admit a false solution again (the hazard that once
+   made R0 one device). The other configurations happened to converge to the true one.
+:Fix: the bench seeds the first iterations with the sum nodes, the integrator outputs at vcm
+   and the servo at zero (``.nodeset``); the solution is then the circuit's own.
+:Run: ``signoff run signoff/integrator2_core.toml --only spec``: CM errors 0.68, 0.88 and
+   1.43 mV at tt, ss_cold and ff_hot, as in the other configurations.
