@@ -237,7 +237,7 @@ table above but are numbered apart from it.
        with pdib and two inverters), so pd opens every switch. The ports table states what
        ibias and the references carry in power-down.
      - Row ``reference_powerdown`` (vrefp and vrefn together at most 1 nA at ff_hot, powerdown
-       bench): 0.0013 nA in ``signoff sim`` at ff_hot on the schematics.
+       bench): 0.0021 nA in the CI run on commit ecd0c72, every leaf extracted.
    * - 20
      - At ss_cold the top mirror sits about 40 mV above its compliance point and a vcm 30 mV
        high starves it; no bench varied vcm.
@@ -260,16 +260,20 @@ table above but are numbered apart from it.
      - A stale record
      - R0 is four series segments a side, drawn in the summer's array with metal joints, so its
        extraction carries the distributed capacitance at three inner nodes. Four segments give
-       the step of ten within 0.2 % (tt and ff_hot, schematic). Row 4 updated.
-     - Row ``summer_step`` on the extracted summer: 0.968, 0.974 and 0.965 at tt, ss_cold and
-       ff_hot (``signoff sim``, summer bench); against 1.001, 1.009 and 0.994 with one lumped R0.
+       the step of ten within 0.2 % (tt and ff_hot, schematic). The charge that R0's own
+       capacitance takes cost about 7 % of the step once the bench started settled (Design
+       failures, "Summer step measured from an unsettled start"), so C0 is 11 % above the
+       conductance ratio. Row 4 updated.
+     - Row ``summer_step`` on the extracted summer: 1.000, 1.008 and 0.995 at tt, ss_cold and
+       ff_hot in the CI run on commit ecd0c72.
    * - 23
      - tran at ss_cold already took 1268 s of its 1200 s, and every drawn leaf adds devices.
      - Breaks the CPU budget
-     - Dummies drawn as poly stripes (integrator 1's core from 147 to 127 devices), OTA2's
-       inverters in the fewest even fingers at the same density (6 of 15/0.72 and 2 of
-       16/4), the leaves' configurations run beside the modulator's.
-     - Still over the budget with both integrators extracted: pending (``tran-cpu-time``).
+     - Dummies drawn as poly stripes, OTA2's inverters in the fewest even fingers, and the
+       benches simulate each leaf's extraction with its parallel fingers merged into one device
+       of nf fingers (Design failures, "Extracted fingers too slow to simulate").
+     - CI run on commit ecd0c72, every leaf extracted: tran 1052, 1121 and 962 s at tt, ss_cold
+       and ff_hot; the whole run 37 minutes and 10,765 s of CPU on 8 cores.
    * - 24
      - One supply ring hides the bias current of the wake-up row, and extraction renames
        internal probes.

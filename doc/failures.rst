@@ -556,7 +556,8 @@ tran over its CPU budget with the arrays extracted
    wiring capacitors.
 :Fix: not yet met. Integrator 1's core lost its 20 dummy devices (poly stripes instead) and
    OTA2's inverters use the fewest even fingers; the next lever is fewer, longer drawn
-   segments. The item stands as ``tran-cpu-time`` in the pending list.
+   segments. The budget was met once the extracted fingers were merged (entry "Extracted
+   fingers too slow to simulate" below).
 :Run: ``signoff sim signoff/modulator.toml tran --corner ss_cold`` before commit aac0ca1.
 
 Controller flow broken under a parallel make
@@ -674,3 +675,27 @@ False operating point of the stability bench with R0 in segments
    and the servo at zero (``.nodeset``); the solution is then the circuit's own.
 :Run: ``signoff run signoff/integrator2_core.toml --only spec``: CM errors 0.68, 0.88 and
    1.43 mV at tt, ss_cold and ff_hot, as in the other configurations.
+
+Comparator input pair in one row
+--------------------------------
+:Symptom: the first drawn comparator decided one way at both +100 uV and -100 uV.
+:Cause: the pair drawn as one ABBA row gave nodeq two end strips against nodep's one, about
+   1.9 fF of imbalance, some 1.5 mV of offset at 15 to 25 uV per aF.
+:Fix: a cross-coupled quad in two rows, the node trunks twisted at the centre line 8 um from
+   the tail and clock wiring, and the N-well under both trunks; the extracted nodes differ by
+   2.5 aF, the latch outputs by 1.3 aF.
+:Run: ``signoff extract`` of the comparator, and the comparator bench at tt.
+
+Comparator decision at ff_hot with the drawn re-timer
+-----------------------------------------------------
+:Symptom: in the CI run on commit ecd0c72 the comparator bench decided 1 for -100 uV at ff_hot,
+   so ``comparator_delay`` had no value there (2.39 ns at tt, 21.6 ns at ss_cold).
+:Cause: not settled. With the re-timer from its schematic the drawn comparator passed at every
+   corner (1.03 ns at ff_hot); with the drawn re-timer its threshold at ff_hot moves with its
+   last decision by about 100 uV. In the re-timer latp carries about 6 fF and latn none, and
+   removing either the latch outputs' or the clock lines' wiring capacitance from the
+   re-timer's extraction makes the comparator pass. Loading latn alike alone (5 to 6 fF) did
+   not.
+:Fix: not yet; the row stands in the pending list.
+:Run: the comparator bench at ff_hot with threshold sweeps, on the drawn and schematic
+   re-timer and comparator (``signoff sim`` with scratch configurations).
