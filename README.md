@@ -91,6 +91,12 @@ blocks as schematics), and the whole macro:
 | retimer | 39.94 x 5.96 um | power-down current | | | 5.4 nA |
 | modulator (macro) | 406.40 x 244.33 um | wake-up, whole macro extracted | 8.30 us | 8.79 us | 8.06 us |
 
+`make tran-macro` (outside CI) ran the tran bench at tt on the whole macro extracted, top
+wiring included, on commit 0b55ce6: SNDR 67.52 dB and power 10.93 uW, against 67.75 dB and
+10.15 uW with the leaves extracted and the top-level wiring left out (1063 s of CPU). The
+extra power is mostly reference current (0.70 uA against 0.34 uA), which charges the wiring of
+the long DAC routes at every edge.
+
 The tran run took 1052 s, 1121 s and 962 s of CPU at tt, ss_cold and ff_hot, inside the 20
 minutes that the design review gives it. The model reads 0.5 to 4.6 dB above the transistors
 at the same corner: the transistor loop carries more third harmonic than the model (Design
