@@ -402,6 +402,18 @@ proc link {net y from to} {
     rect m4 [expr {min($from, $to) - 0.165}] [expr {$y - 0.2}] [expr {max($from, $to) + 0.165}] [expr {$y + 0.2}]
 }
 
+# Label each port on its rectangle, {layer x1 y1 x2 y2} in the dict pins, in the order given.
+proc label_ports {ports pins} {
+    set index 1
+    foreach net $ports {
+        lassign [dict get $pins $net] layer x1 y1 x2 y2
+        box [um $x1] [um $y1] [um $x2] [um $y2]
+        label $net c $layer
+        port make $index
+        incr index
+    }
+}
+
 # Write the top cell and its generated devices, and the GDS, into the working folder.
 proc write_cell {name} {
     select top cell

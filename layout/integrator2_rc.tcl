@@ -302,14 +302,7 @@ set pins [dict create \
     outp [list m4 [expr {$outp_x - 0.5}] 90.0 [expr {$outp_x + 0.5}] 91.0] \
     outn [list m3 [expr {$plate_right + 2.9}] 60.0 [expr {$plate_right + 3.4}] 61.0] \
 ]
-set index 1
-foreach net $ports {
-    lassign [dict get $pins $net] layer x1 y1 x2 y2
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $net c $layer
-    port make $index
-    incr index
-}
+label_ports $ports $pins
 
 write_cell integrator2_rc
 quit -noprompt

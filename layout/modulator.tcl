@@ -364,14 +364,7 @@ set pins [dict create \
 foreach net {clk pd rst bit} {
     dict set pins $net [list m2 $right_pin [expr {[py retimer.$net] - 0.15}] $macro_width [expr {[py retimer.$net] + 0.15}]]
 }
-set index 1
-foreach net $ports {
-    lassign [dict get $pins $net] layer x1 y1 x2 y2
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $net c $layer
-    port make $index
-    incr index
-}
+label_ports $ports $pins
 
 # Label the nets that the benches probe, so that their names survive extraction.
 set probes [dict create \
