@@ -615,14 +615,13 @@ def page(commit, run, reports, rows, checks, fixture, corners, cosim, spec_dirs)
              "delay, which the direct path through R0 compensates. Clock jitter was not characterised.",
              "",
              "Power-up order. Bring up vdda and vddd first, or together, then the references and vcm. A",
-             "reference above vdda forward-biases the junctions of the DAC's PMOS switches.",
-             "",
-             "Simulation. Simulate the macro's netlists in ngspice with reltol = 1e-4, because at the",
-             "default reltol (1e-3) single time steps across a clock edge can flip the re-timer's",
-             "flip-flops and the comparator's latch in the simulator alone.", ""]
+             "reference above vdda forward-biases the junctions of the DAC's PMOS switches.", ""]
     for figure in ("powerdown.ipd_reference_na",):
         if figure in pd_figures:
             text += [f"- {sentence(pd_figures[figure])}", ""]
+    text += ["Simulation. Simulate the macro's netlists in ngspice with reltol = 1e-4, because at the",
+             "default reltol (1e-3) single time steps across a clock edge can flip the re-timer's",
+             "flip-flops and the comparator's latch in the simulator alone.", ""]
 
     text += ["Views and area", "--------------", "",
              f"The macro is {macro_area:.6g} um2 (``modulator.area_um2``, report.json of the macro), drawn whole",
